@@ -1,0 +1,13 @@
+source [file join [file dirname [info script]] .. tcl mongmrc.tcl]
+
+mongmrc::main {
+    lassign [mongmrc::trim] picked nominal
+
+    mongmrc::figure f3db_mhz [expr {[dict get $picked f3db_hz] / 1e6}]
+    mongmrc::figure peaking_db [dict get $picked peaking_db]
+    mongmrc::figure atten_4mhz_db [dict get $picked atten_4mhz_db]
+    mongmrc::figure gain_700k_db [dict get $picked gain_700k_db]
+    mongmrc::figure code_c1 [dict get $picked tc1]
+    mongmrc::figure code_cc [dict get $picked tcc]
+    mongmrc::figure f3db_untrimmed_mhz [expr {[dict get $nominal f3db_hz] / 1e6}]
+}

@@ -1,0 +1,461 @@
+package require Tcl 8.6
+
+namespace eval mongmrc {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable corner_hz 1.0e6
+    variable nominal {tc1 7 tcc 3}
+}
+
+# RUN SETTINGS
+
+proc mongmrc::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "SIGNOFF_$name is not set"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+proc mongmrc::figure {name value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
+        error "figure $name is not a number: $value"
+    }
+    puts stdout [format "%s = %.6g" $name $value]
+}
+
+proc mongmrc::note {text} {
+    set channel [open [file join [setting DIR] bench.log] a]
+    puts $channel $text
+    close $channel
+}
+
+# Runs a bench body and exits non-zero on any error, so that a failed
+# simulation never leaves a figure behind.
+proc mongmrc::main {body} {
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "bench failed: $message"
+        exit 1
+    }
+    exit 0
+}
+
+# DECKS AND RUNS
+
+proc mongmrc::deck_head {title} {
+    variable root
+    set lines [list "* $title" ".include [setting HEADER]" ".include [setting NETLIST]"]
+    foreach file {spice/mongmrc_biquad.spice spice/mongmrc.spice benches/fixture.sp} {
+        lappend lines ".include [file join $root $file]"
+    }
+    lappend lines "xdut vdd 0 inp inn outp outn vcm ibias pd tc1_3 tc1_2 tc1_1 tc1_0 tcc_2 tcc_1 tcc_0 mongmrc"
+    return [join $lines \n]
+}
+
+# Runs one deck in the run folder and returns its log. ngspice often exits 0
+# after an error, so the log is searched as well.
+proc mongmrc::simulate {name text} {
+    set dir [setting DIR]
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    puts $channel ".end"
+    close $channel
+    cd $dir
+    set status [catch {exec ngspice -b -o $log $deck >& [file join $dir $name.out]} message]
+    set output ""
+    if {[file exists $log]} {
+        set channel [open $log]
+        set output [read $channel]
+        close $channel
+    }
+    if {$status} {
+        error "ngspice failed on $name: $message"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|unable to open} $line]} {
+            error "ngspice reported on $name: [string trim $line]"
+        }
+    }
+    return $output
+}
+
+# Reads whitespace-separated numeric columns, as written by wrdata.
+proc mongmrc::read_columns {file {columns 2}} {
+    if {![file exists $file]} {
+        error "missing data file $file"
+    }
+    set channel [open $file]
+    set rows {}
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < $columns} {
+            close $channel
+            error "short line in $file: $line"
+        }
+        foreach field [lrange $fields 0 [expr {$columns - 1}]] {
+            if {![string is double -strict $field]} {
+                close $channel
+                error "not a number in $file: $line"
+            }
+        }
+        lappend rows [lrange $fields 0 [expr {$columns - 1}]]
+    }
+    close $channel
+    if {[llength $rows] < 2} {
+        error "no data in $file"
+    }
+    return $rows
+}
+
+# FREQUENCY RESPONSE
+
+# Gain in dB at frequency f, linear in log frequency between points.
+proc mongmrc::gain_at {freqs gains f} {
+    set count [llength $freqs]
+    if {$f < [lindex $freqs 0] || $f > [lindex $freqs end]} {
+        error "frequency $f outside the sweep"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set f1 [lindex $freqs $i]
+        if {$f1 >= $f} {
+            set f0 [lindex $freqs [expr {$i - 1}]]
+            set g0 [lindex $gains [expr {$i - 1}]]
+            set g1 [lindex $gains $i]
+            set share [expr {log($f / $f0) / log($f1 / $f0)}]
+            return [expr {$g0 + $share * ($g1 - $g0)}]
+        }
+    }
+    error "frequency $f outside the sweep"
+}
+
+# Corner, peaking, stopband and shape of a low-pass response. The corner is the
+# last fall through the low-frequency gain minus 3.01 dB.
+proc mongmrc::response {freqs gains} {
+    set count [llength $freqs]
+    if {$count < 3 || $count != [llength $gains]} {
+        error "response needs matching frequency and gain lists"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $freqs $i] <= [lindex $freqs [expr {$i - 1}]]} {
+            error "frequencies must rise"
+        }
+    }
+    set g0 [lindex $gains 0]
+    set level [expr {$g0 - 10.0 * log10(2.0)}]
+    set corner ""
+    for {set i 1} {$i < $count} {incr i} {
+        set ga [lindex $gains [expr {$i - 1}]]
+        set gb [lindex $gains $i]
+        if {$ga >= $level && $gb < $level} {
+            set fa [lindex $freqs [expr {$i - 1}]]
+            set fb [lindex $freqs $i]
+            set share [expr {($ga - $level) / ($ga - $gb)}]
+            set corner [expr {$fa * pow($fb / $fa, $share)}]
+        }
+    }
+    if {$corner eq ""} {
+        error "no -3 dB crossing in the sweep"
+    }
+    set peak [tcl::mathfunc::max {*}$gains]
+    return [dict create \
+        g0_db $g0 \
+        f3db_hz $corner \
+        peaking_db [expr {$peak - $g0}] \
+        atten_4mhz_db [expr {$g0 - [gain_at $freqs $gains 4.0e6]}] \
+        gain_700k_db [expr {[gain_at $freqs $gains 7.0e5] - $g0}]]
+}
+
+# TRIM SEARCH
+
+# Picks the code pair whose corner lies nearest 1 MHz among those with a
+# Butterworth shape (gain at 700 kHz within 0.25 dB of -0.24 dB, peaking under
+# 0.3 dB). Without such a pair the shape error counts as well.
+proc mongmrc::pick_codes {table} {
+    variable corner_hz
+    if {[llength $table] == 0} {
+        error "empty trim table"
+    }
+    set ideal_700k [expr {-10.0 * log10(1.0 + pow(0.7, 8))}]
+    set best ""
+    set best_cost ""
+    foreach shaped {1 0} {
+        foreach row $table {
+            foreach key {tc1 tcc f3db_hz peaking_db gain_700k_db} {
+                if {![dict exists $row $key]} {
+                    error "trim row without $key"
+                }
+            }
+            set corner_error [expr {abs([dict get $row f3db_hz] / $corner_hz - 1.0)}]
+            set shape_error [expr {abs([dict get $row gain_700k_db] - $ideal_700k)}]
+            set good [expr {$shape_error <= 0.25 && [dict get $row peaking_db] <= 0.3}]
+            if {$shaped && !$good} continue
+            set cost [expr {$shaped ? $corner_error : $corner_error + 0.1 * $shape_error}]
+            if {$best eq "" || $cost < $best_cost} {
+                set best $row
+                set best_cost $cost
+            }
+        }
+        if {$best ne ""} break
+    }
+    return $best
+}
+
+proc mongmrc::code_sources {tc1 tcc} {
+    set vdd [setting VDD]
+    set lines {}
+    foreach bit {3 2 1 0} {
+        lappend lines "alter vc1$bit = [expr {(($tc1 >> $bit) & 1) * $vdd}]"
+    }
+    foreach bit {2 1 0} {
+        lappend lines "alter vcc$bit = [expr {(($tcc >> $bit) & 1) * $vdd}]"
+    }
+    return [join $lines \n]
+}
+
+proc mongmrc::ac_stimulus {} {
+    return [join {
+        ".param tc1 = 7 tcc = 3"
+        "vsigp sigp 0 dc {vdd / 2} ac 0.5"
+        "vsign sign 0 dc {vdd / 2} ac 0.5 180"
+        "vpdrv pdrv 0 0"
+        ".save v(outp) v(outn)"
+    } \n]
+}
+
+# AC responses at the given code pairs, one ngspice run. Returns rows of
+# tc1, tcc and the response figures.
+proc mongmrc::sweep_codes {name pairs} {
+    set dir [setting DIR]
+    set control {}
+    set index 0
+    foreach pair $pairs {
+        lassign $pair tc1 tcc
+        lappend control [code_sources $tc1 $tcc]
+        lappend control "ac dec 40 1k 10meg"
+        lappend control "let gain = db(v(outp) - v(outn))"
+        lappend control "wrdata ${name}_$index.txt gain"
+        lappend control "destroy all"
+        incr index
+    }
+    set text [join [list [deck_head "mongmrc $name"] [ac_stimulus] \
+        ".control" "set wr_singlescale" {*}$control ".endc"] \n]
+    simulate $name $text
+    set table {}
+    set index 0
+    foreach pair $pairs {
+        lassign $pair tc1 tcc
+        set freqs {}
+        set gains {}
+        foreach row [read_columns [file join $dir ${name}_$index.txt]] {
+            lappend freqs [lindex $row 0]
+            lappend gains [lindex $row 1]
+        }
+        lappend table [dict merge [dict create tc1 $tc1 tcc $tcc] [response $freqs $gains]]
+        incr index
+    }
+    return $table
+}
+
+# Every code pair, then the pick. Returns the picked row and the nominal one.
+proc mongmrc::trim {} {
+    variable nominal
+    set pairs {}
+    for {set tcc 0} {$tcc < 8} {incr tcc} {
+        for {set tc1 0} {$tc1 < 16} {incr tc1} {
+            lappend pairs [list $tc1 $tcc]
+        }
+    }
+    set table [sweep_codes trim $pairs]
+    set channel [open [file join [setting DIR] trim_table.txt] w]
+    foreach row $table {
+        puts $channel [dict values $row]
+    }
+    close $channel
+    set nominal_row ""
+    foreach row $table {
+        if {[dict get $row tc1] == [dict get $nominal tc1] && [dict get $row tcc] == [dict get $nominal tcc]} {
+            set nominal_row $row
+        }
+    }
+    set picked [pick_codes $table]
+    note "picked tc1 [dict get $picked tc1] tcc [dict get $picked tcc]"
+    return [list $picked $nominal_row]
+}
+
+# TONES
+
+# Amplitude of the tone at f in uniformly spaced samples, over the window of
+# whole periods that starts at t0 and ends at t1. A single-bin DFT with a
+# rectangular window, so the window must hold whole periods of every tone.
+proc mongmrc::tone {times values f t0 t1} {
+    set periods [expr {($t1 - $t0) * $f}]
+    if {$periods < 0.999 || abs($periods - round($periods)) > 1e-3} {
+        error "window is not a whole number of periods of $f Hz"
+    }
+    set step [expr {([lindex $times end] - [lindex $times 0]) / ([llength $times] - 1)}]
+    set count [expr {round(($t1 - $t0) / $step)}]
+    set start ""
+    set index 0
+    foreach t $times {
+        if {$t >= $t0 - 0.5 * $step} {
+            set start $index
+            break
+        }
+        incr index
+    }
+    if {$start eq "" || $start + $count > [llength $times] || $count < 16} {
+        error "the samples do not cover $t0 to $t1"
+    }
+    set pi [expr {acos(-1.0)}]
+    set re 0.0
+    set im 0.0
+    foreach t [lrange $times $start [expr {$start + $count - 1}]] v [lrange $values $start [expr {$start + $count - 1}]] {
+        set phase [expr {2.0 * $pi * $f * $t}]
+        set re [expr {$re + $v * cos($phase)}]
+        set im [expr {$im + $v * sin($phase)}]
+    }
+    return [expr {2.0 * hypot($re, $im) / $count}]
+}
+
+# Columns of a wrdata file with a single scale, as lists: time, then each vector.
+proc mongmrc::waves {file count} {
+    set columns [lrepeat [expr {$count + 1}] {}]
+    foreach row [read_columns $file [expr {$count + 1}]] {
+        for {set i 0} {$i <= $count} {incr i} {
+            lset columns $i end+1 [lindex $row $i]
+        }
+    }
+    return $columns
+}
+
+proc mongmrc::db {ratio} {
+    if {$ratio <= 0} {
+        error "ratio $ratio has no level in dB"
+    }
+    return [expr {20.0 * log10($ratio)}]
+}
+
+# Transient of the trimmed filter. Sources are deck lines for vsigp, vsign and
+# vpdrv. Returns time, differential output and differential input on a
+# uniform grid.
+proc mongmrc::transient {name tc1 tcc sources step stop} {
+    set text [join [list [deck_head "mongmrc $name"] \
+        ".param tc1 = $tc1 tcc = $tcc" $sources \
+        ".save v(outp) v(outn) v(inp) v(inn)" \
+        ".control" "set wr_singlescale" \
+        "tran $step $stop 0 $step" \
+        "linearize v(outp) v(outn) v(inp) v(inn)" \
+        "let output = v(outp) - v(outn)" "let input = v(inp) - v(inn)" \
+        "wrdata $name.txt output input" ".endc"] \n]
+    simulate $name $text
+    return [waves [file join [setting DIR] $name.txt] 2]
+}
+
+# LOOPS
+
+# Phase margin of a loop gain given as real and imaginary parts: 180 deg plus
+# its phase where its magnitude first falls through 1. The phase is unwrapped
+# from the lowest frequency.
+proc mongmrc::phase_margin {freqs reals imags} {
+    set count [llength $freqs]
+    if {$count < 2 || $count != [llength $reals] || $count != [llength $imags]} {
+        error "phase margin needs matching lists"
+    }
+    set pi [expr {acos(-1.0)}]
+    set phases {}
+    set mags {}
+    set previous ""
+    foreach re $reals im $imags {
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$previous ne ""} {
+            while {$phase - $previous > 180.0} {set phase [expr {$phase - 360.0}]}
+            while {$phase - $previous < -180.0} {set phase [expr {$phase + 360.0}]}
+        }
+        lappend phases $phase
+        lappend mags [expr {hypot($re, $im)}]
+        set previous $phase
+    }
+    if {[lindex $mags 0] <= 1.0} {
+        error "loop gain is below 1 at the lowest frequency"
+    }
+    # A negative-feedback loop starts between 0 and -90 deg. Near 180 deg the
+    # sign is swapped, and the margin read from it would look plausible.
+    set start [lindex $phases 0]
+    if {$start > 45.0 || $start < -135.0} {
+        error "loop gain phase of $start deg at the lowest frequency"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set ma [lindex $mags [expr {$i - 1}]]
+        set mb [lindex $mags $i]
+        if {$ma > 1.0 && $mb <= 1.0} {
+            set share [expr {log($ma) / log($ma / $mb)}]
+            set pa [lindex $phases [expr {$i - 1}]]
+            set pb [lindex $phases $i]
+            set fa [lindex $freqs [expr {$i - 1}]]
+            set fb [lindex $freqs $i]
+            return [dict create \
+                unity_hz [expr {$fa * pow($fb / $fa, $share)}] \
+                margin_deg [expr {180.0 + $pa + $share * ($pb - $pa)}]]
+        }
+    }
+    error "loop gain never falls through 1"
+}
+
+# WAVEFORMS
+
+# Mean of a sampled waveform between t0 and t1, by the trapezoid rule.
+proc mongmrc::mean {times values t0 t1} {
+    if {$t1 <= $t0 || $t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "window $t0 to $t1 lies outside the waveform"
+    }
+    set area 0.0
+    set ta ""
+    set va ""
+    foreach t $times v $values {
+        if {$ta ne ""} {
+            set lo [expr {max($ta, $t0)}]
+            set hi [expr {min($t, $t1)}]
+            if {$hi > $lo} {
+                set vlo [expr {$va + ($v - $va) * ($lo - $ta) / ($t - $ta)}]
+                set vhi [expr {$va + ($v - $va) * ($hi - $ta) / ($t - $ta)}]
+                set area [expr {$area + 0.5 * ($vlo + $vhi) * ($hi - $lo)}]
+            }
+        }
+        set ta $t
+        set va $v
+    }
+    return [expr {$area / ($t1 - $t0)}]
+}
+
+# Time from start until the waveform last leaves the band of +-tolerance
+# around its final value, the mean of the last settle_window seconds.
+proc mongmrc::settling {times values start tolerance final_window} {
+    set stop [lindex $times end]
+    set final [mean $times $values [expr {$stop - $final_window}] $stop]
+    set last $start
+    foreach t $times v $values {
+        if {$t >= $start && abs($v - $final) > $tolerance} {
+            set last $t
+        }
+    }
+    if {$last > $stop - $final_window} {
+        error "waveform has not settled before its final window"
+    }
+    return [expr {$last - $start}]
+}
+
+# First time after start at which the waveform falls through level.
+proc mongmrc::falls {times values start level} {
+    set ta ""
+    set va ""
+    foreach t $times v $values {
+        if {$ta ne "" && $t > $start && $va >= $level && $v < $level} {
+            return [expr {$ta + ($t - $ta) * ($va - $level) / ($va - $v)}]
+        }
+        set ta $t
+        set va $v
+    }
+    error "waveform never falls through $level"
+}

@@ -1,0 +1,278 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. .. tcl mongmrc.tcl]
+
+# SIGNALS WITH KNOWN ANSWERS
+
+proc log_grid {start stop per_decade} {
+    set freqs {}
+    set count [expr {int(round(log10($stop / $start) * $per_decade))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend freqs [expr {$start * pow(10.0, double($i) / $per_decade)}]
+    }
+    return $freqs
+}
+
+# Butterworth magnitude of order n and corner fc, in dB.
+proc butterworth {freqs fc n {gain_db 0.0}} {
+    set gains {}
+    foreach f $freqs {
+        lappend gains [expr {$gain_db - 10.0 * log10(1.0 + pow($f / $fc, 2 * $n))}]
+    }
+    return $gains
+}
+
+# Second-order low-pass of quality factor q.
+proc lowpass2 {freqs f0 q} {
+    set gains {}
+    foreach f $freqs {
+        set x [expr {$f / $f0}]
+        lappend gains [expr {-10.0 * log10(pow(1.0 - $x * $x, 2) + pow($x / $q, 2))}]
+    }
+    return $gains
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# FREQUENCY RESPONSE
+
+test response-butterworth {4th-order Butterworth at 1 MHz} -body {
+    set freqs [log_grid 1e3 1e7 40]
+    set r [mongmrc::response $freqs [butterworth $freqs 1e6 4]]
+    list [near [dict get $r f3db_hz] 1e6 2e3] \
+        [near [dict get $r peaking_db] 0.0 1e-9] \
+        [near [dict get $r atten_4mhz_db] [expr {10.0 * log10(1.0 + pow(4.0, 8))}] 0.05] \
+        [near [dict get $r gain_700k_db] [expr {-10.0 * log10(1.0 + pow(0.7, 8))}] 0.01]
+} -result {1 1 1 1}
+
+test response-scaled {corner at 2 MHz and 1 dB of gain read relative to the low-frequency gain} -body {
+    set freqs [log_grid 1e3 1e7 40]
+    set r [mongmrc::response $freqs [butterworth $freqs 2e6 4 1.0]]
+    list [near [dict get $r f3db_hz] 2e6 4e3] [near [dict get $r g0_db] 1.0 1e-6] \
+        [near [dict get $r atten_4mhz_db] [expr {10.0 * log10(1.0 + pow(2.0, 8))}] 0.05]
+} -result {1 1 1}
+
+test response-peaking {second-order peak of Q 1.307} -body {
+    set q 1.307
+    set freqs [log_grid 1e3 1e7 200]
+    set r [mongmrc::response $freqs [lowpass2 $freqs 1e6 $q]]
+    set expected [expr {20.0 * log10($q / sqrt(1.0 - 1.0 / (4.0 * $q * $q)))}]
+    near [dict get $r peaking_db] $expected 0.01
+} -result 1
+
+test response-sign {a rising response has no -3 dB fall} -body {
+    set freqs [log_grid 1e3 1e7 40]
+    set gains {}
+    foreach g [butterworth $freqs 1e6 4] {lappend gains [expr {-$g}]}
+    mongmrc::response $freqs $gains
+} -returnCodes error -match glob -result {no -3 dB crossing*}
+
+test response-order {frequencies out of order} -body {
+    mongmrc::response {1e3 1e5 1e4 1e7} {0 -1 -2 -60}
+} -returnCodes error -result {frequencies must rise}
+
+test response-short-sweep {the sweep misses 4 MHz} -body {
+    set freqs [log_grid 1e3 3e6 40]
+    mongmrc::response $freqs [butterworth $freqs 1e6 4]
+} -returnCodes error -match glob -result {frequency 4000000.0 outside*}
+
+test response-mismatch {gain list shorter than frequency list} -body {
+    mongmrc::response {1e3 1e4 1e5} {0 -1}
+} -returnCodes error -match glob -result {response needs*}
+
+# TRIM PICK
+
+proc row {tc1 tcc f3db g700 {peak 0.0}} {
+    dict create tc1 $tc1 tcc $tcc f3db_hz $f3db peaking_db $peak gain_700k_db $g700 atten_4mhz_db 48.0
+}
+
+test pick-nearest {nearest corner wins, in both orders} -body {
+    set a [row 7 3 1.03e6 -0.25]
+    set b [row 8 4 0.99e6 -0.20]
+    list [dict get [mongmrc::pick_codes [list $a $b]] tcc] [dict get [mongmrc::pick_codes [list $b $a]] tcc]
+} -result {4 4}
+
+test pick-below {a corner below 1 MHz is judged by its distance too} -body {
+    set a [row 7 3 0.96e6 -0.25]
+    set b [row 8 4 1.05e6 -0.20]
+    list [dict get [mongmrc::pick_codes [list $a $b]] tcc] [dict get [mongmrc::pick_codes [list $b $a]] tcc]
+} -result {3 3}
+
+test pick-shape {a better corner with a poor shape loses} -body {
+    set a [row 2 3 1.001e6 0.40 0.5]
+    set b [row 9 3 1.02e6 -0.24]
+    list [dict get [mongmrc::pick_codes [list $a $b]] tc1] [dict get [mongmrc::pick_codes [list $b $a]] tc1]
+} -result {9 9}
+
+test pick-no-shape {with no good shape the combined error decides} -body {
+    set a [row 2 3 1.00e6 0.40 0.6]
+    set b [row 9 3 1.10e6 0.30 0.6]
+    dict get [mongmrc::pick_codes [list $b $a]] tc1
+} -result 2
+
+test pick-empty {an empty table fails} -body {
+    mongmrc::pick_codes {}
+} -returnCodes error -result {empty trim table}
+
+test pick-garbled {a row without its corner fails} -body {
+    mongmrc::pick_codes [list [dict create tc1 7 tcc 3 peaking_db 0 gain_700k_db -0.2]]
+} -returnCodes error -result {trim row without f3db_hz}
+
+# TONES
+
+proc sampled {step stop components} {
+    set times {}
+    set values {}
+    set pi [expr {acos(-1.0)}]
+    set count [expr {int(round($stop / $step))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $step}]
+        set v 0.0
+        foreach {amplitude f phase} $components {
+            set v [expr {$v + $amplitude * sin(2.0 * $pi * $f * $t + $phase)}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+test tone-two {two tones read apart} -body {
+    lassign [sampled 5e-9 31e-6 {0.1 200e3 0.3 0.01 4e6 1.1}] times values
+    list [near [mongmrc::tone $times $values 200e3 11e-6 31e-6] 0.1 1e-5] \
+        [near [mongmrc::tone $times $values 4e6 11e-6 31e-6] 0.01 1e-5]
+} -result {1 1}
+
+test tone-hd3 {a third harmonic 55 dB down} -body {
+    set third [expr {0.4 * pow(10.0, -55.0 / 20.0)}]
+    lassign [sampled 5e-9 50e-6 [list 0.4 100e3 0.0 $third 300e3 0.7]] times values
+    set ratio [expr {[mongmrc::tone $times $values 300e3 30e-6 50e-6] / [mongmrc::tone $times $values 100e3 30e-6 50e-6]}]
+    near [mongmrc::db $ratio] -55.0 0.05
+} -result 1
+
+test tone-window {a window of no whole periods fails} -body {
+    lassign [sampled 5e-9 31e-6 {0.1 200e3 0.0}] times values
+    mongmrc::tone $times $values 200e3 11e-6 30e-6
+} -returnCodes error -match glob -result {window is not*}
+
+test tone-short {samples that stop early fail} -body {
+    lassign [sampled 5e-9 20e-6 {0.1 200e3 0.0}] times values
+    mongmrc::tone $times $values 200e3 11e-6 31e-6
+} -returnCodes error -match glob -result {the samples do not cover*}
+
+test db-negative {a negative ratio has no level} -body {
+    mongmrc::db -0.5
+} -returnCodes error -match glob -result {ratio*}
+
+# LOOPS
+
+# Integrator wu/s with one more pole p, both in Hz.
+proc integrator {freqs wu p {sign 1.0}} {
+    set reals {}
+    set imags {}
+    foreach f $freqs {
+        set x [expr {$f / $p}]
+        set magnitude [expr {$sign * $wu / $f}]
+        # wu/(j f) / (1 + j f/p) = magnitude * (-x - j) / (1 + x^2)
+        lappend reals [expr {-$magnitude * $x / (1.0 + $x * $x)}]
+        lappend imags [expr {-$magnitude / (1.0 + $x * $x)}]
+    }
+    return [list $reals $imags]
+}
+
+# Unity crossing of wu/(f sqrt(1 + (f/p)^2)), solved exactly.
+proc integrator_margin {wu p} {
+    set a [expr {1.0 / ($p * $p)}]
+    set f [expr {sqrt((-1.0 + sqrt(1.0 + 4.0 * $a * $wu * $wu)) / (2.0 * $a))}]
+    return [expr {90.0 - atan($f / $p) * 180.0 / acos(-1.0)}]
+}
+
+test margin-integrator {integrator at 2.81 MHz with a pole at 50 MHz} -body {
+    set freqs [log_grid 1e4 1e9 40]
+    lassign [integrator $freqs 2.81e6 50e6] reals imags
+    set m [mongmrc::phase_margin $freqs $reals $imags]
+    list [near [dict get $m margin_deg] [integrator_margin 2.81e6 50e6] 0.2] \
+        [near [dict get $m unity_hz] 2.81e6 0.03e6]
+} -result {1 1}
+
+test margin-lower {a pole at 5 MHz leaves far less} -body {
+    set freqs [log_grid 1e4 1e9 40]
+    lassign [integrator $freqs 2.81e6 5e6] reals imags
+    near [dict get [mongmrc::phase_margin $freqs $reals $imags] margin_deg] [integrator_margin 2.81e6 5e6] 0.3
+} -result 1
+
+test margin-sign {positive feedback is refused} -body {
+    set freqs [log_grid 1e4 1e9 40]
+    lassign [integrator $freqs 2.81e6 50e6 -1.0] reals imags
+    mongmrc::phase_margin $freqs $reals $imags
+} -returnCodes error -match glob -result {loop gain phase*}
+
+test margin-low {a loop gain under 1 fails} -body {
+    set freqs [log_grid 1e4 1e9 40]
+    lassign [integrator $freqs 1e3 50e6] reals imags
+    mongmrc::phase_margin $freqs $reals $imags
+} -returnCodes error -match glob -result {loop gain is below 1*}
+
+# WAVEFORMS
+
+proc settling_wave {tau start step stop from} {
+    set times {}
+    set values {}
+    for {set t 0.0} {$t <= $stop + 1e-15} {set t [expr {$t + $step}]} {
+        lappend times $t
+        lappend values [expr {$t < $start ? $from : 0.9 + ($from - 0.9) * exp(-($t - $start) / $tau)}]
+    }
+    return [list $times $values]
+}
+
+test settling-rising {exponential from 0.5 V below, tau 1 us} -body {
+    lassign [settling_wave 1e-6 1e-6 5e-9 30e-6 0.4] times values
+    near [mongmrc::settling $times $values 1e-6 0.01 2e-6] [expr {1e-6 * log(0.5 / 0.01)}] 0.02e-6
+} -result 1
+
+test settling-falling {the same from 0.2 V above, tau 2 us} -body {
+    lassign [settling_wave 2e-6 1e-6 5e-9 30e-6 1.1] times values
+    near [mongmrc::settling $times $values 1e-6 0.01 2e-6] [expr {2e-6 * log(0.2 / 0.01)}] 0.02e-6
+} -result 1
+
+test settling-never {a waveform still moving fails} -body {
+    lassign [settling_wave 20e-6 1e-6 5e-9 30e-6 0.4] times values
+    mongmrc::settling $times $values 1e-6 0.01 2e-6
+} -returnCodes error -match glob -result {waveform has not settled*}
+
+test mean-sine {mean of an offset sine over whole periods} -body {
+    lassign [sampled 20e-9 70e-6 {0.2 100e3 0.0}] times values
+    set shifted {}
+    foreach v $values {lappend shifted [expr {$v + 3e-7}]}
+    near [mongmrc::mean $times $shifted 40e-6 70e-6] 3e-7 1e-9
+} -result 1
+
+test mean-outside {a window past the end fails} -body {
+    mongmrc::mean {0 1 2} {1 1 1} 1 3
+} -returnCodes error -match glob -result {window*}
+
+test falls-ramp {a falling ramp crosses half at its middle} -body {
+    near [mongmrc::falls {0 1e-6 2e-6 3e-6} {1.8 1.8 0 0} 0 0.9] 1.5e-6 1e-12
+} -result 1
+
+test falls-never {a rising ramp never falls} -body {
+    mongmrc::falls {0 1e-6 2e-6} {0 1 1.8} 0 0.9
+} -returnCodes error -match glob -result {waveform never falls*}
+
+# FILES
+
+test columns-garbled {a garbled line fails} -body {
+    mongmrc::read_columns [file join [file dirname [info script]] garbled_response.txt]
+} -returnCodes error -match glob -result {not a number*}
+
+test columns-missing {a missing file fails} -body {
+    mongmrc::read_columns [file join [file dirname [info script]] no_such_file.txt]
+} -returnCodes error -match glob -result {missing data file*}
+
+test columns-empty {an empty file fails} -body {
+    mongmrc::read_columns [file join [file dirname [info script]] empty.txt]
+} -returnCodes error -match glob -result {no data*}
+
+cleanupTests

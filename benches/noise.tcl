@@ -28,7 +28,7 @@ proc opamp_noise {name c1 cc load} {
         "rlp outp vcm $load noisy=0" "rln outn vcm $load noisy=0" \
         "clp outp 0 2p" "cln outn 0 2p" \
         ".control" "set wr_singlescale" \
-        "noise v(outp, outn) vn dec 10 10k 1meg" \
+        "noise v(outp, outn) vn dec 10 10k 1meg" "setplot noise1" \
         "wrdata en_$name.txt inoise_spectrum" ".endc"]
     mongmrc::simulate en_$name [join $lines \n]
     set freqs {}

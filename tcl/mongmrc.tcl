@@ -434,6 +434,14 @@ proc mongmrc::mean {times values t0 t1} {
 proc mongmrc::settling {times values start tolerance final_window} {
     set stop [lindex $times end]
     set final [mean $times $values [expr {$stop - $final_window}] $stop]
+    # A wave still creeping can sit inside the band over the final window;
+    # the two halves of that window must agree to a quarter of the band.
+    set middle [expr {$stop - $final_window / 2.0}]
+    set drift [expr {[mean $times $values $middle $stop]
+                     - [mean $times $values [expr {$stop - $final_window}] $middle]}]
+    if {abs($drift) > $tolerance / 4.0} {
+        error "waveform has not settled: it drifts [format %.3g $drift] within its final window"
+    }
     set last $start
     foreach t $times v $values {
         if {$t >= $start && abs($v - $final) > $tolerance} {

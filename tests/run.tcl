@@ -33,15 +33,15 @@ foreach file [lsort [glob -nocomplain -directory $cases *.test]] {
         puts "[file tail $file]: $skip skipped, which counts as failed"
     }
     incr passed $pass
-    foreach name [regexp -all -inline {==== (\S+) \S+ FAILED} $output] {
-        if {[string match ====* $name]} continue
+    set listed 0
+    foreach {match name} [regexp -all -inline {==== (\S+) \S.*? FAILED} $output] {
         if {$name in $misses} {
             puts "listed miss: $name"
-            incr missed
-        } else {
-            incr failed
+            incr listed
         }
     }
+    incr missed $listed
+    incr failed [expr {$fail - $listed}]
     incr failed $skip
 }
 

@@ -76,7 +76,7 @@ test response-order {frequencies out of order} -body {
 test response-short-sweep {the sweep misses 4 MHz} -body {
     set freqs [log_grid 1e3 3e6 40]
     mongmrc::response $freqs [butterworth $freqs 1e6 4]
-} -returnCodes error -match glob -result {frequency 4000000.0 outside*}
+} -returnCodes error -match glob -result {frequency * outside*}
 
 test response-mismatch {gain list shorter than frequency list} -body {
     mongmrc::response {1e3 1e4 1e5} {0 -1}

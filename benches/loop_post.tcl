@@ -16,12 +16,18 @@ proc margin {name} {
 mongmrc::main {
     set worst_dm ""
     set worst_cm ""
+    set cm_error ""
     for {set code 0} {$code < 8} {incr code} {
         foreach section {1 2} {
             set dm [dict get [margin dm${section}_$code] margin_deg]
-            set cm [dict get [margin cm${section}_$code] margin_deg]
-            mongmrc::note "tcc $code section $section: dm $dm deg, cm $cm deg"
+            mongmrc::note "tcc $code section $section: dm $dm deg"
             if {$worst_dm eq "" || $dm < $worst_dm} {set worst_dm $dm}
+            if {[catch {dict get [margin cm${section}_$code] margin_deg} cm]} {
+                mongmrc::note "tcc $code section $section: cm not measured, $cm"
+                set cm_error "section $section at tcc $code: $cm"
+                continue
+            }
+            mongmrc::note "tcc $code section $section: cm $cm deg"
             if {$worst_cm eq "" || $cm < $worst_cm} {set worst_cm $cm}
         }
     }
@@ -29,5 +35,12 @@ mongmrc::main {
         mongmrc::figure wu${section}_mhz [expr {[dict get [margin dm${section}_3] unity_hz] / 1e6}]
     }
     mongmrc::figure pm_dm_deg $worst_dm
-    mongmrc::figure pm_cm_deg $worst_cm
+
+    # A common-mode loop that the margin measurement refuses leaves its
+    # figure out, so that its row reads as not measured.
+    if {$cm_error ne ""} {
+        puts "pm_cm_deg not measured: $cm_error"
+    } else {
+        mongmrc::figure pm_cm_deg $worst_cm
+    }
 }

@@ -24,7 +24,12 @@ let stage1_cm1_v = (v(xdut.xbq1.xota.gp) + v(xdut.xbq1.xota.gn)) / 2
 let stage1_cm2_v = (v(xdut.xbq2.xota.gp) + v(xdut.xbq2.xota.gn)) / 2
 let stage1_diff1_mv = (v(xdut.xbq1.xota.gp) - v(xdut.xbq1.xota.gn)) * 1000
 let stage1_diff2_mv = (v(xdut.xbq2.xota.gp) - v(xdut.xbq2.xota.gn)) * 1000
+let stage2_p1_ua = @m.xdut.xbq1.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+let stage2_n1_ua = @m.xdut.xbq1.xota.xm9.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+let stage2_p2_ua = @m.xdut.xbq2.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+let stage2_n2_ua = @m.xdut.xbq2.xota.xm9.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
 let supply_ma = -i(vsup) * 1000
-print vos_mv out1_cm_v out2_cm_v stage1_cm1_v stage1_cm2_v stage1_diff1_mv stage1_diff2_mv supply_ma
+print vos_mv out1_cm_v out2_cm_v stage1_cm1_v stage1_cm2_v stage1_diff1_mv stage1_diff2_mv
+print stage2_p1_ua stage2_n1_ua stage2_p2_ua stage2_n2_ua supply_ma
 .endc
 .end

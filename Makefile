@@ -1,11 +1,3 @@
-# mongmrc: netlists from the xschem sources, the benches and the tests.
-#
-#   make                     netlist every xschem cell into build/xschem
-#   make ac                  the filter's main bench (ac) at the typical corner
-#   make bench BENCH=trim CORNER=ss_hot
-#                            one bench at one corner
-#   make test                the measurement tests, the whole signoff, the pending list
-
 SHELL := /bin/bash
 CONFIG := signoff/mongmrc.toml
 CELLS := mongmrc_ota mongmrc_c1bank1 mongmrc_c1bank2 mongmrc_ccbank1 mongmrc_ccbank2 mongmrc_bias
@@ -13,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all netlists ac bench test tests signoff pending clean
+.PHONY: all netlists ac bench test tests signoff pending readme crossings clean
 
 all: netlists
 
@@ -51,6 +43,30 @@ test: netlists
 	tclsh tests/run.tcl
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	    echo "== signoff/pending: open items"; cat signoff/pending; exit $$status
+
+# CROSSINGS OUTSIDE CI
+# Six more corners, every corner bench, one corner at a time per bench since
+# a bench's runs share a folder. The record keeps failures too.
+CROSSINGS := crossings/mongmrc_crossings.toml
+CROSSING_BENCHES := trim noise hd3 swing wake loop
+CROSSING_CORNERS := ff_hot_1v62 ss_cold_1v98 ss_cold_rc_low ff_hot_rc_high ss_hot_rc_typical ff_cold_rc_typical
+
+crossings: netlists
+	rm -rf build/crossings && mkdir -p build/crossings
+	$(MAKE) -j6 $(CROSSING_BENCHES:%=build/crossings/%.txt)
+	{ echo "# Crossing corners"; echo; \
+	  echo "Written by \`make crossings\` from schematic netlists: every corner bench at the six crossings that CI leaves out. A failed run is recorded as it failed."; \
+	  echo; echo '```'; cat $(CROSSING_BENCHES:%=build/crossings/%.txt); echo '```'; } > doc/crossings.md
+
+build/crossings/%.txt:
+	for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $* --corner $$corner 2>&1 | grep -E "^$* " >> $@ \
+	        || echo "$* $$corner: no result" >> $@; \
+	done
+
+# After a whole run: the README's results table from that run's report.
+readme:
+	tclsh tcl/readme_table.tcl
 
 clean:
 	rm -rf build

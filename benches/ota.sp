@@ -104,7 +104,6 @@ echo "wu1_mhz = $&wu_mhz"
 echo "zo1_ohm = $&zo1m"
 echo "pm1_deg = $&pm"
 echo "f3db1_mhz = $&f3db_mhz"
-echo "a0_db = $&a0"
 let wu1 = wu_mhz
 let zo1 = zo1m
 let pm1 = pm
@@ -135,5 +134,12 @@ echo "wu2_mhz = $&wu_mhz"
 echo "zo2_ohm = $&zo1m"
 echo "pm2_deg = $&pm"
 echo "f3db2_mhz = $&f3db_mhz"
+
+* WORST DC GAIN
+let a0_2 = db(avmag[0])
+if a0_2 lt a0
+  let a0 = a0_2
+end
+echo "a0_db = $&a0"
 .endc
 .end

@@ -28,14 +28,14 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 220 -340 0 1 {name=l1 lab=ib1}
+C {lab_pin.sym} 220 -340 0 1 {name=l1 lab=mirror}
 C {lab_pin.sym} 180 -310 0 0 {name=l2 lab=ib1}
 C {lab_pin.sym} 220 -280 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 -310 0 1 {name=l4 lab=vss}
-T {ib1 diode, 1 uA/sq} 140 -265 0 0 0.2 0.2 {}
+T {ib1 reference, 1 uA/sq, drain at the tail voltage} 140 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 -310 0 0 {name=M2
 L=1
-W=86
+W=83
 nf=8
 mult=1
 model=nfet_01v8
@@ -44,7 +44,7 @@ C {lab_pin.sym} 540 -340 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 500 -310 0 0 {name=l6 lab=ib1}
 C {lab_pin.sym} 540 -280 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 540 -310 0 1 {name=l8 lab=vss}
-T {82 uA at the tail Vds} 460 -265 0 0 0.2 0.2 {}
+T {8.3 x M1, 83 uA, gm1 0.73 mS} 460 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -310 0 0 {name=M3
 L=3
 W=130
@@ -113,6 +113,31 @@ C {lab_pin.sym} 520 -560 0 0 {name=l28 lab=vdd}
 C {lab_pin.sym} 520 -500 0 0 {name=l29 lab=lsn}
 C {lab_pin.sym} 500 -530 0 0 {name=l30 lab=vss}
 T {matches R1} 460 -485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -530 0 0 {name=M34
+L=3
+W=15.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 860 -560 0 1 {name=l158 lab=ib1}
+C {lab_pin.sym} 820 -530 0 0 {name=l159 lab=inp}
+C {lab_pin.sym} 860 -500 0 1 {name=l160 lab=mirror}
+C {lab_pin.sym} 860 -530 0 1 {name=l161 lab=vss}
+T {M3 replica at 5 uA, same uA/um} 780 -485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 -530 0 0 {name=M35
+L=3
+W=15.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1180 -560 0 1 {name=l162 lab=ib1}
+C {lab_pin.sym} 1140 -530 0 0 {name=l163 lab=inn}
+C {lab_pin.sym} 1180 -500 0 1 {name=l164 lab=mirror}
+C {lab_pin.sym} 1180 -530 0 1 {name=l165 lab=vss}
+T {matches M34} 1100 -485 0 0 0.2 0.2 {}
+T {M34 and M35 hold the drain of M1 at the tail voltage, so the tail current does not follow the input common mode that R2 feeds back from the outputs. Size each at 5 uA with the pair's uA/um and length.} 780 -620 0 0 0.2 0.2 {}
 T {WIRE LOADS} 140 -760 0 0 0.3 0.3 {}
 C {capa.sym} 200 -860 0 0 {name=C1
 m=1
@@ -138,6 +163,14 @@ device="wire load"}
 C {lab_pin.sym} 840 -890 0 0 {name=l35 lab=tail}
 C {lab_pin.sym} 840 -830 0 0 {name=l36 lab=vss}
 T {wire-load estimate} 780 -815 0 0 0.2 0.2 {}
+C {capa.sym} 1160 -860 0 0 {name=C4
+m=1
+value=10f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 1160 -890 0 0 {name=l166 lab=mirror}
+C {lab_pin.sym} 1160 -830 0 0 {name=l167 lab=vss}
+T {wire-load estimate} 1100 -815 0 0 0.2 0.2 {}
 T {STAGE 2} 140 -1090 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -1190 0 0 {name=R3
 W=2.85

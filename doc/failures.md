@@ -33,4 +33,5 @@ The common-mode loop runs through both stages, so it has two poles below 10 kHz 
 A waveform still creeping with a 20 us time constant stayed inside the +-1% band over its last 2 us, so the settling measurement returned a time instead of failing. The measurement now also compares the two halves of its final window.
 
 ## Positive common-mode loop through the tail
-Broken at the CMFB output, the common-mode loop read a gain of -198 at DC at tt and ff_cold, a positive loop. An output common-mode rise reaches the input pair through R2 at half its size, and the tail's output conductance turns it into more tail current, which pulls the high-impedance stage-1 common mode down and drives the outputs further up. That inner loop has a gain well above 1, so the CMFB loop as broken carries a right-half-plane pole. The closed circuit settles in every transient, but its margin can't be read at that break. With an ideal tail in a copy of the tt deck the same break read +1455, a plain negative loop. The fix is a tail of high output resistance.
+Broken at the CMFB output, the common-mode loop read a gain of -198 at DC at tt and ff_cold, a positive loop. An output common-mode rise reaches the input pair through R2 at half its size, and the tail's output conductance turns it into more tail current, which pulls the high-impedance stage-1 common mode down and drives the outputs further up. That inner loop had a gain of about +10 at tt and +23 at ss_cold, so the CMFB loop as broken carried a right-half-plane pole and its margin could not be read. With an ideal tail in a copy of the tt deck the same break read +1455.
+A cascode tail does not fit. At ss_cold the tail node sits at 0.22 V, and the best cascode there gave about 0.5 Mohm against the 5 Mohm needed. Instead two scaled copies of the input pair (lvt 15.5/3, 5 uA each) sit between the ib1 pin and the mirror's reference device, so the reference drain follows the input common mode as the tail drain does, at no extra current or headroom. The inner loop gain is now between -0.24 and +0.04 at the five corners and the common-mode margin reads 81 to 83 deg. Matching the drains raised the tail from 83.8 to 86.8 uA, so the tail device went from 86/1 to 83/1 to hold gm1.

@@ -149,9 +149,9 @@ C {lab_pin.sym} 480 -700 0 0 {name=l27 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 -700 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {10 uA, 10 fingers, same finger as MPDIO} 590 -720 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -500 0 0 {name=MP21
-W=76
+W=64
 L=2
-nf=19
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -166,7 +166,7 @@ C {lab_pin.sym} 520 -470 0 1 {name=l29 sig_type=std_logic lab=ib2_1}
 C {lab_pin.sym} 520 -530 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 -500 0 0 {name=l31 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 -500 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {19 uA, 19 fingers} 590 -520 0 0 0.20 0.20 {}
+T {16 uA, 16 fingers} 590 -520 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MP12
 W=40
 L=2
@@ -187,9 +187,9 @@ C {lab_pin.sym} 480 -300 0 0 {name=l35 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 -300 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {10 uA, 10 fingers} 590 -320 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=MP22
-W=48
+W=60
 L=2
-nf=12
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -204,7 +204,7 @@ C {lab_pin.sym} 520 -70 0 1 {name=l37 sig_type=std_logic lab=ib2_2}
 C {lab_pin.sym} 520 -130 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 -100 0 0 {name=l39 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 -100 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {12 uA, 12 fingers} 590 -120 0 0 0.20 0.20 {}
+T {15 uA, 15 fingers; section 2 sinks the larger Miller current} 590 -120 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=MPOFF
 W=1
 L=0.5

@@ -13,10 +13,10 @@ C {ipin.sym} -600 -740 0 0 {name=p5 lab=tcc_2}
 C {ipin.sym} -600 -700 0 0 {name=p6 lab=tcc_1}
 C {ipin.sym} -600 -660 0 0 {name=p7 lab=tcc_0}
 T {FIXED PART} -200 -1000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -700 0 0 {name=CF[42:0] model=cap_mim_m3_1 W=30 L=29.54 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -700 0 0 {name=CF[42:0] model=cap_mim_m3_1 W=30 L=33.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -730 0 0 {name=l1 sig_type=std_logic lab=m}
 C {lab_pin.sym} 0 -670 0 0 {name=l2 sig_type=std_logic lab=o}
-T {fixed part 77.2 pF, bottom plate on o} 70 -720 0 0 0.25 0.25 {}
+T {fixed part 86.2 pF, bottom plate on o} 70 -720 0 0 0.25 0.25 {}
 T {BINARY UNITS, SWITCHED ON THE MILLER SIDE} -200 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=C0[3:0] model=cap_mim_m3_1 W=28.66 L=28.66 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -280 0 0 {name=l3 sig_type=std_logic lab=x0}

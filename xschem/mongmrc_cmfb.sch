@@ -60,8 +60,8 @@ C {lab_pin.sym} 540 -640 0 1 {name=l14 lab=vss}
 T {matches M1} 460 -595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 -640 0 0 {name=M3
 L=1
-W=20
-nf=2
+W=40
+nf=4
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -89,17 +89,17 @@ C {lab_pin.sym} 1500 -610 0 1 {name=l21 lab=cmo}
 C {lab_pin.sym} 1460 -640 0 0 {name=l22 lab=cmo}
 C {lab_pin.sym} 1500 -670 0 1 {name=l23 lab=src1}
 C {lab_pin.sym} 1500 -640 0 1 {name=l24 lab=vdd}
-T {1/4 of a stage-1 load} 1420 -595 0 0 0.2 0.2 {}
+T {1/8 of a stage-1 load} 1420 -595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 -640 0 0 {name=R3
 W=1.41
-L=46
+L=113.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1800 -670 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 1800 -610 0 0 {name=l26 lab=src1}
 C {lab_pin.sym} 1780 -640 0 0 {name=l27 lab=vss}
-T {4 x load degeneration} 1740 -595 0 0 0.2 0.2 {}
+T {8 x load degeneration} 1740 -595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -860 0 0 {name=M5
 L=1
 W=20
@@ -114,7 +114,7 @@ C {lab_pin.sym} 220 -860 0 1 {name=l31 lab=vdd}
 T {matches M4} 140 -815 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 -860 0 0 {name=R4
 W=1.41
-L=46
+L=113.6
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -23,8 +23,8 @@ C {ipin.sym} -200 -760 0 0 {name=p15 lab=cmi}
 T {STAGE 1} 140 -210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -310 0 0 {name=M1
 L=1
-W=10
-nf=1
+W=20
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -32,11 +32,11 @@ C {lab_pin.sym} 220 -340 0 1 {name=l1 lab=ib1}
 C {lab_pin.sym} 180 -310 0 0 {name=l2 lab=ib1}
 C {lab_pin.sym} 220 -280 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 -310 0 1 {name=l4 lab=vss}
-T {ib1 diode, 1 uA/sq} 140 -265 0 0 0.2 0.2 {}
+T {ib1 diode, 0.5 uA/sq} 140 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 -310 0 0 {name=M2
 L=1
-W=86
-nf=8
+W=320
+nf=32
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -44,10 +44,10 @@ C {lab_pin.sym} 540 -340 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 500 -310 0 0 {name=l6 lab=ib1}
 C {lab_pin.sym} 540 -280 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 540 -310 0 1 {name=l8 lab=vss}
-T {82 uA at the tail Vds} 460 -265 0 0 0.2 0.2 {}
+T {32 x ib1, 150 uA; 0.5 uA/sq stays saturated at ss_cold} 460 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -310 0 0 {name=M3
 L=3
-W=130
+W=44
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -56,10 +56,10 @@ C {lab_pin.sym} 860 -340 0 1 {name=l9 lab=gp}
 C {lab_pin.sym} 820 -310 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 860 -280 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 860 -310 0 1 {name=l12 lab=vss}
-T {gm/Id 17, gm1 0.7 mS, L=3 for 1/f} 780 -265 0 0 0.2 0.2 {}
+T {gm/Id 9.5, gm1 0.73 mS; steers the Miller current at 700 kHz} 780 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 -310 0 0 {name=M4
 L=3
-W=130
+W=44
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -71,8 +71,8 @@ C {lab_pin.sym} 1180 -310 0 1 {name=l16 lab=vss}
 T {matches M3} 1100 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -310 0 0 {name=M5
 L=1
-W=80
-nf=4
+W=160
+nf=16
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -80,21 +80,21 @@ C {lab_pin.sym} 1500 -280 0 1 {name=l17 lab=gp}
 C {lab_pin.sym} 1460 -310 0 0 {name=l18 lab=cmi}
 C {lab_pin.sym} 1500 -340 0 1 {name=l19 lab=lsp}
 C {lab_pin.sym} 1500 -310 0 1 {name=l20 lab=vdd}
-T {moderate inversion for Vds headroom at ff_hot} 1420 -265 0 0 0.2 0.2 {}
+T {8 x the CMFB replica, 75 uA} 1420 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 -310 0 0 {name=R1
 W=1.41
-L=10.5
+L=13.1
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1800 -340 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1800 -280 0 0 {name=l22 lab=lsp}
 C {lab_pin.sym} 1780 -310 0 0 {name=l23 lab=vss}
-T {2.7k degeneration, gm <= 0.3 gm1} 1740 -265 0 0 0.2 0.2 {}
+T {3.3k degeneration, load Gm 0.32 gm1} 1740 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -530 0 0 {name=M6
 L=1
-W=80
-nf=4
+W=160
+nf=16
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 220 -530 0 1 {name=l27 lab=vdd}
 T {matches M5} 140 -485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 -530 0 0 {name=R2
 W=1.41
-L=10.5
+L=13.1
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -173,8 +173,8 @@ C {lab_pin.sym} 860 -1190 0 1 {name=l46 lab=vdd}
 T {shared header, cuts lvt leakage in power-down} 780 -1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -1190 0 0 {name=M8
 L=1
-W=600
-nf=12
+W=160
+nf=8
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -182,11 +182,11 @@ C {lab_pin.sym} 1180 -1160 0 1 {name=l47 lab=outp}
 C {lab_pin.sym} 1140 -1190 0 0 {name=l48 lab=gp}
 C {lab_pin.sym} 1180 -1220 0 1 {name=l49 lab=head}
 C {lab_pin.sym} 1180 -1190 0 1 {name=l50 lab=vdd}
-T {gm2 2.5 mS at 190 uA, 1.8 mS at 120 uA} 1100 -1145 0 0 0.2 0.2 {}
+T {narrow to raise Vsg, keeps the loads saturated at ff_hot} 1100 -1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -1190 0 0 {name=M9
 L=1
-W=600
-nf=12
+W=160
+nf=8
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -412,8 +412,8 @@ C {lab_pin.sym} 1820 -2620 0 1 {name=l129 lab=vdd}
 T {lvt conducts near vdd - 0.7 V} 1740 -2575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -2840 0 0 {name=M27
 L=1
-W=60
-nf=2
+W=16
+nf=1
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}

@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all netlists ac bench test tests signoff pending readme crossings clean
+.PHONY: all netlists ac bench test tests signoff pending readme crossings linearity clean
 
 all: netlists
 
@@ -44,10 +44,10 @@ test: netlists
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	    echo "== signoff/pending: open items"; cat signoff/pending; exit $$status
 
-# CROSSINGS OUTSIDE CI
+# RUNS OUTSIDE CI
 # Six more corners, every corner bench, one corner at a time per bench since
-# a bench's runs share a folder. The record keeps failures too.
-CROSSINGS := crossings/mongmrc_crossings.toml
+# a bench's runs share a folder. The records keep failures too.
+EXTRA := extra/mongmrc_extra.toml
 CROSSING_BENCHES := trim noise hd3 swing wake loop
 CROSSING_CORNERS := ff_hot_1v62 ss_cold_1v98 ss_cold_rc_low ff_hot_rc_high ss_hot_rc_typical ff_cold_rc_typical
 
@@ -60,9 +60,17 @@ crossings: netlists
 
 build/crossings/%.txt:
 	for corner in $(CROSSING_CORNERS); do \
-	    signoff sim $(CROSSINGS) $* --corner $$corner 2>&1 | grep -E "^$* " >> $@ \
+	    signoff sim $(EXTRA) $* --corner $$corner 2>&1 | grep -E "^$* " >> $@ \
 	        || echo "$* $$corner: no result" >> $@; \
 	done
+
+# The largest linear input against frequency, typical corner.
+linearity: netlists
+	mkdir -p build/extra
+	signoff sim $(EXTRA) linearity --corner tt --out build/extra/linearity > build/extra/linearity.txt 2>&1 || true
+	{ echo "# Linearity against frequency"; echo; \
+	  echo "Written by \`make linearity\` from a schematic run at tt, trimmed: compression of a 0.8 Vppd tone against 0.08 Vppd, its HD3, and the compression of smaller tones at 700 kHz. A failed run is recorded as it failed."; \
+	  echo; echo '```'; grep -E "^linearity " build/extra/linearity.txt || echo "linearity tt: no result"; echo '```'; } > doc/linearity.md
 
 # After a whole run: the README's results table from that run's report.
 readme:

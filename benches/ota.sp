@@ -12,7 +12,7 @@ vlow low 0 0
 vsup1 vdd vdd1 0
 iib1_1 vdd ib1_1 10u
 rib1_1 vdd ib1_1 1g
-iib2_1 vdd ib2_1 19u
+iib2_1 vdd ib2_1 16u
 rib2_1 vdd ib2_1 1g
 rpd1 low pd1 1k
 rclamp1 low clamp1 1k
@@ -39,7 +39,7 @@ xrln1 eon1 mid 0 sky130_fd_pr__res_high_po W=1.41 L=33.5
 vsup2 vdd vdd2 0
 iib1_2 vdd ib1_2 10u
 rib1_2 vdd ib1_2 1g
-iib2_2 vdd ib2_2 12u
+iib2_2 vdd ib2_2 15u
 rib2_2 vdd ib2_2 1g
 rpd2 low pd2 1k
 rclamp2 low clamp2 1k

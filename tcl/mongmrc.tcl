@@ -353,6 +353,23 @@ proc mongmrc::transient {name tc1 tcc sources step stop} {
     return [waves [file join [setting DIR] $name.txt] 2]
 }
 
+# Gain and third harmonic of one differential tone of vppd (peak to peak of
+# the difference, a quarter on each side) at freq, over 10 to 30 us. The
+# window holds whole periods of freq and 3*freq for any freq that is a
+# multiple of 50 kHz.
+proc mongmrc::tone_run {name vppd freq tc1 tcc} {
+    set side [expr {$vppd / 4.0}]
+    set sources [list \
+        "vsigp sigp 0 dc {vdd / 2} sin({vdd / 2} $side $freq)" \
+        "vsign sign 0 dc {vdd / 2} sin({vdd / 2} [expr {-$side}] $freq)" \
+        "vpdrv pdrv 0 0"]
+    lassign [transient $name $tc1 $tcc [join $sources \n] 2n 30u] times output input
+    set first [tone $times $output $freq 10e-6 30e-6]
+    set third [tone $times $output [expr {3.0 * $freq}] 10e-6 30e-6]
+    set drive [tone $times $input $freq 10e-6 30e-6]
+    return [dict create gain [expr {$first / $drive}] hd3 [expr {$third / $first}]]
+}
+
 # LOOPS
 
 # Phase margin of a loop gain given as real and imaginary parts: 180 deg plus

@@ -28,15 +28,15 @@ nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 220 -340 0 1 {name=l1 lab=mirror}
+C {lab_pin.sym} 220 -340 0 1 {name=l1 lab=ib1}
 C {lab_pin.sym} 180 -310 0 0 {name=l2 lab=ib1}
 C {lab_pin.sym} 220 -280 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 -310 0 1 {name=l4 lab=vss}
-T {ib1 reference, 0.5 uA/sq, drain at the tail voltage} 140 -265 0 0 0.2 0.2 {}
+T {ib1 diode, 0.5 uA/sq} 140 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 -310 0 0 {name=M2
 L=1
-W=310
-nf=31
+W=320
+nf=32
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 540 -340 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 500 -310 0 0 {name=l6 lab=ib1}
 C {lab_pin.sym} 540 -280 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 540 -310 0 1 {name=l8 lab=vss}
-T {15.5 x M1, 151 uA with matched drains; 0.5 uA/sq stays saturated at ss_cold} 460 -265 0 0 0.2 0.2 {}
+T {32 x ib1, 150 uA; 0.5 uA/sq stays saturated at ss_cold} 460 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -310 0 0 {name=M3
 L=3
 W=44
@@ -113,31 +113,6 @@ C {lab_pin.sym} 520 -560 0 0 {name=l28 lab=vdd}
 C {lab_pin.sym} 520 -500 0 0 {name=l29 lab=lsn}
 C {lab_pin.sym} 500 -530 0 0 {name=l30 lab=vss}
 T {matches R1} 460 -485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -530 0 0 {name=M34
-L=3
-W=2.9
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 860 -560 0 1 {name=l158 lab=ib1}
-C {lab_pin.sym} 820 -530 0 0 {name=l159 lab=inp}
-C {lab_pin.sym} 860 -500 0 1 {name=l160 lab=mirror}
-C {lab_pin.sym} 860 -530 0 1 {name=l161 lab=vss}
-T {M3 replica at 5 uA, same uA/um} 780 -485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 -530 0 0 {name=M35
-L=3
-W=2.9
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 1180 -560 0 1 {name=l162 lab=ib1}
-C {lab_pin.sym} 1140 -530 0 0 {name=l163 lab=inn}
-C {lab_pin.sym} 1180 -500 0 1 {name=l164 lab=mirror}
-C {lab_pin.sym} 1180 -530 0 1 {name=l165 lab=vss}
-T {matches M34} 1100 -485 0 0 0.2 0.2 {}
-T {M34 and M35 hold the drain of M1 at the tail voltage, so the tail current does not follow the input common mode that R2 feeds back from the outputs. Size each at 5 uA with the pair's uA/um and length.} 780 -620 0 0 0.2 0.2 {}
 T {WIRE LOADS} 140 -760 0 0 0.3 0.3 {}
 C {capa.sym} 200 -860 0 0 {name=C1
 m=1
@@ -163,14 +138,6 @@ device="wire load"}
 C {lab_pin.sym} 840 -890 0 0 {name=l35 lab=tail}
 C {lab_pin.sym} 840 -830 0 0 {name=l36 lab=vss}
 T {wire-load estimate} 780 -815 0 0 0.2 0.2 {}
-C {capa.sym} 1160 -860 0 0 {name=C4
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 1160 -890 0 0 {name=l166 lab=mirror}
-C {lab_pin.sym} 1160 -830 0 0 {name=l167 lab=vss}
-T {wire-load estimate} 1100 -815 0 0 0.2 0.2 {}
 T {STAGE 2} 140 -1090 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -1190 0 0 {name=R3
 W=2.85
@@ -346,31 +313,32 @@ C {lab_pin.sym} 1780 -2070 0 0 {name=l95 lab=pdb}
 C {lab_pin.sym} 1820 -2100 0 1 {name=l96 lab=vdd}
 C {lab_pin.sym} 1820 -2070 0 1 {name=l97 lab=vdd}
 T {cmi pull-up} 1740 -2025 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -2290 0 0 {name=M19
-L=0.5
-W=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -2290 0 0 {name=M19
+L=0.35
+W=4
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 220 -2260 0 1 {name=l98 lab=gp}
 C {lab_pin.sym} 180 -2290 0 0 {name=l99 lab=pdb}
-C {lab_pin.sym} 220 -2320 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} 220 -2320 0 1 {name=l100 lab=outp}
 C {lab_pin.sym} 220 -2290 0 1 {name=l101 lab=vdd}
-T {stage-2 gate pull-up} 140 -2245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 -2290 0 0 {name=M20
-L=0.5
-W=1
+T {gp to outp in power-down} 140 -2245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -2290 0 0 {name=M20
+L=0.35
+W=4
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 540 -2260 0 1 {name=l102 lab=gn}
 C {lab_pin.sym} 500 -2290 0 0 {name=l103 lab=pdb}
-C {lab_pin.sym} 540 -2320 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} 540 -2320 0 1 {name=l104 lab=outn}
 C {lab_pin.sym} 540 -2290 0 1 {name=l105 lab=vdd}
-T {stage-2 gate pull-up} 460 -2245 0 0 0.2 0.2 {}
+T {gn to outn in power-down} 460 -2245 0 0 0.2 0.2 {}
 T {CLAMP} 140 -2520 0 0 0.3 0.3 {}
+T {In power-down each stage-2 gate is tied to its own output, not to vdd, and the header alone holds stage 2 off. Cc then keeps close to its working charge, so release kicks the outputs up a little instead of down by a volt.} 140 -2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -2620 0 0 {name=M21
 L=0.35
 W=2
@@ -445,7 +413,7 @@ C {lab_pin.sym} 1820 -2620 0 1 {name=l129 lab=vdd}
 T {lvt conducts near vdd - 0.7 V} 1740 -2575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -2840 0 0 {name=M27
 L=1
-W=16
+W=14.5
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -454,7 +422,7 @@ C {lab_pin.sym} 220 -2810 0 1 {name=l130 lab=rep}
 C {lab_pin.sym} 180 -2840 0 0 {name=l131 lab=rep}
 C {lab_pin.sym} 220 -2870 0 1 {name=l132 lab=head}
 C {lab_pin.sym} 220 -2840 0 1 {name=l133 lab=vdd}
-T {stage-2 replica, 1/10 of M8} 140 -2795 0 0 0.2 0.2 {}
+T {stage-2 replica, 1/11 of M8: stage 2 outruns its sinks while clamped, so the outputs rise, never fall} 140 -2795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 -2840 0 0 {name=M28
 L=0.5
 W=2

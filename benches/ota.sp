@@ -66,7 +66,7 @@ xcln2 eon2 0 sky130_fd_pr__cap_mim_m3_1 W=31.58 L=31.58
 
 .control
 * INPUT DRIVE
-ac dec 40 1k 100meg
+ac dec 40 10 100meg
 
 * OUTPUT CURRENT INJECTION
 alter @vsp1[acmag] = 0
@@ -75,7 +75,7 @@ alter @vsp2[acmag] = 0
 alter @vsn2[acmag] = 0
 alter @iinj1[acmag] = 1m
 alter @iinj2[acmag] = 1m
-ac dec 40 1k 100meg
+ac dec 40 10 100meg
 
 * SOLVE vo = av*vx + zo*io, SECTION 1
 let vo_a = ac1.v(op1) - ac1.v(on1)

@@ -33,5 +33,26 @@ The common-mode loop runs through both stages, so it has two poles below 10 kHz 
 A waveform still creeping with a 20 us time constant stayed inside the +-1% band over its last 2 us, so the settling measurement returned a time instead of failing. The measurement now also compares the two halves of its final window.
 
 ## Positive common-mode loop through the tail
-Broken at the CMFB output, the common-mode loop read a gain of -198 at DC at tt and ff_cold, a positive loop. An output common-mode rise reaches the input pair through R2 at half its size, and the tail's output conductance turns it into more tail current, which pulls the high-impedance stage-1 common mode down and drives the outputs further up. That inner loop had a gain of about +10 at tt and +23 at ss_cold, so the CMFB loop as broken carried a right-half-plane pole and its margin could not be read. With an ideal tail in a copy of the tt deck the same break read +1455.
-A cascode tail does not fit. At ss_cold the tail node sits at 0.22 V, and the best cascode there gave about 0.5 Mohm against the 5 Mohm needed. Instead two scaled copies of the input pair (lvt 15.5/3, 5 uA each) sit between the ib1 pin and the mirror's reference device, so the reference drain follows the input common mode as the tail drain does, at no extra current or headroom. The inner loop gain is now between -0.24 and +0.04 at the five corners and the common-mode margin reads 81 to 83 deg. Matching the drains raised the tail from 83.8 to 86.8 uA, so the tail device went from 86/1 to 83/1 to hold gm1.
+Broken at the CMFB output, the common-mode loop read a gain of -198 at DC at tt and ff_cold, a positive loop. An output common-mode rise reaches the input pair through R2 at half its size, and the tail's output conductance turns it into more tail current, which pulls the high-impedance stage-1 common mode down and drives the outputs further up. That inner loop has a gain of about +10 at tt and +23 at ss_cold, so the CMFB loop as broken carries a right-half-plane pole and its margin cannot be read. With an ideal tail in a copy of the tt deck the same break read +1455.
+A cascode tail does not fit. At ss_cold the tail node sits at 0.22 V, and the best cascode there gave about 0.5 Mohm against the 5 Mohm needed. Two scaled copies of the input pair between the ib1 pin and the mirror's reference device then made the reference drain follow the input common mode as the tail drain does. That brought the inner loop gain under 0.25 and the common-mode margin to 62.6 to 83 deg, but it failed in the transients (next entry), so it was taken out again. The row stays open.
+
+## Replica-biased tail latched the outputs low
+With the reference drain behind copies of the input pair, the ib1 node is also the CMFB's tail bias. After power-down release at ss_hot the outputs of both sections sat at 0.36 and 0.52 V, the tail nodes at 0 V and the function gain at -7.5 dB, and at ss_cold wake-up took 22.9 us. Low outputs pull the pair's inputs low through R2, the pair copies starve the reference, M1 drops into triode and lifts the ib1 node, and the CMFB tail then draws so much that it turns the stage-1 loads fully on and holds stage 2 off. The plain ib1 diode is back.
+
+## Wake-up kick from the Miller capacitors
+In power-down the stage-2 gates were pulled to vdd, so each Miller capacitor held about 0.7 V more than in operation. At release the clamp brought the gates to the replica level and the capacitors carried the outputs down by the same step, to 0.13 V at ss_cold. From there the starved input pair recovered slowly and wake-up took 7.5 us. The header above stage 2 already holds it off, so in power-down each stage-2 gate is now tied to its own output by an lvt PMOS. The capacitors keep close to their working charge and release lifts the outputs slightly instead. Wake-up is 0.7 to 1.8 us. The stage-1 lvt loads now leak into the outputs in power-down, which adds about 0.34 uA at ff_hot (1.30 uA against 2 uA).
+
+## Stage-1 slewing high in the band
+A 0.8 Vppd tone at 700 kHz came out 5.9 dB small with -23 dBc of HD3 at tt, because each op-amp input carries vx = vout*w/wu and the 86 uA tail of biquad 2 could not steer the Miller current. The tail is now 151 uA with a narrower pair (lvt 44/3, gm/Id 9.5) at the same gm1. The loads became 160/1 with 3.3 kohm so their Gm stays near 0.32*gm1, and the stage-2 PMOS became 160/1 so the loads keep their Vsd at ff_hot. The compression is now 2.0 dB at tt and 2.8 dB at ff_cold, and the row stays open. The same change took HD3 at 100 kHz from -57.0 to -67.2 dBc at tt.
+
+## Loads in triode at ff_hot
+With the larger tail the loads left saturation at ff_hot rather than at ss_cold, since the load Vsd is the stage-2 Vsg less the degeneration drop and that Vsg is smallest there (0.325 V). A narrower stage-2 device raises its Vsg. A standard-threshold stage-2 PMOS was tried first, but its 1.0 V threshold left the tail without room at ss_cold.
+
+## CMFB starved by the wider ib1 diode
+Widening the ib1 diode for 0.5 uA/sq halved the CMFB tail that mirrors it. The output common mode rose by 0.17 V and stage 2 drew 225 uA. The CMFB tail is now 40/1.
+
+## Miller bank span
+The stronger-inversion pair spreads wu further over the corners, and the untrimmed corner runs from 0.73 MHz at ss_hot to 1.32 MHz at ff_cold. With the first bank, trim ended on its last code at both ends at 0.940 and 1.093 MHz. The fixed parts are now smaller and the units larger, for a span near 1.75, and every corner trims to within 2.5%.
+
+## DC gain read above the first pole
+The ota bench read the DC gain at its first point, 1 kHz, which lies above the op-amp's dominant pole near 1 kHz. It reported 58.6 dB at ss_hot where the DC gain is 70 dB. The sweep now starts at 10 Hz, and its test checks a model whose DC gain is 100 dB.

@@ -19,57 +19,57 @@ Findings DR1 to DR9
    * - DR1
      - The op-amp's output resistance (near 1/gm2) into R2 and the next stage cuts the integrator gain, and R2 feeds a right-half-plane zero. Sized from the ideal relations the corner lands near 0.88 MHz.
      - blocks function_tt, f3db_trimmed, model_agreement
-     - Sections sized from the in-circuit relations with k = 1 + Zo*sum(G), gm2*R near 20.
+     - Sections sized from the in-circuit relations with k = 1 + Zo*sum(G), and the banks centred on the simulated nominal.
      - ac at tt, trim at ss_hot and ff_cold, the ota block bench (loaded wu and Zo per op-amp).
-     - @DR1@
+     - Met. ac at tt: 0.997 MHz at nominal codes. trim: 0.985 MHz at ss_hot and 1.020 MHz at ff_cold. ota bench, loaded wu and Zo at the plan's Cc: section 1 2.16 to 3.71 MHz and 563 to 746 ohm, section 2 0.89 to 1.52 MHz and 581 to 765 ohm. Zo is above the plan's 1/gm2 since stage 2 was narrowed for load headroom (doc/failures.md), and the banks are centred on the simulated nominal.
    * - DR2
      - Broken at the op-amp, the biquad's own loop has 41.5 deg in section 1 by construction, so a margin row on it can't be met.
      - blocks ota_stability as first worded
      - pm_dm_deg is the margin of the op-amp's own gain read in the closed biquad with every load, worst over both sections and all eight Miller codes.
-     - loop at every corner. The margin measurement is tested on an ideal integrator with one extra pole (tests/cases/measure.test, margin-integrator and margin-lower) and through the whole ota bench on an ideal op-amp model (tests/cases/ota_ideal.sp).
-     - @DR2@
+     - loop at every corner. The margin measurement is tested on an ideal integrator with one extra pole (tests/cases/measure.test, margin-integrator and margin-lower), and the committed ota bench is run on an ideal op-amp model (tests/cases/ota_bench.test).
+     - Met. pm_dm_deg 72.5 deg (ff_hot) to 83.6 deg (ss_cold). The tests pass: the integrator reads 90 deg less atan(f/p2) at its unity crossing within 0.2 deg, and the ota bench reads wu, Zo, margin and a 100 dB DC gain of the model.
    * - DR3
      - With the CMFB on the stage-2 sinks alone nothing sets the stage-1 common mode.
      - blocks the operating point
      - The CMFB drives the stage-1 loads, so one loop runs through both stages. Stage-2 sinks are plain mirrors. The clamp replica sits at the stage-2 gate level.
      - offset prints both stages' common modes and stage-2 currents over 30 samples. loop prints them at all five corners, and reads the common-mode margin at every Miller code.
-     - @DR3@
+     - Operating point met, margin open. Over 30 samples at tt the stage-1 common modes are 1.14 to 1.16 V and the stage-2 currents 152 to 172 uA (section 1) and 145 to 162 uA (section 2). At the five corners the output common modes are within 12 mV of vcm and the stage-2 currents within 2% of nominal. cmfb_stability is not measured: the break at the CMFB output encloses an inner positive loop through R2 and the tail (pending list).
    * - DR4
      - Resistor excess noise, loads, stage 2 and 1/f put each op-amp near 13 nV/rtHz at ss_hot, about 55 uVrms in all.
      - risks noise
      - gm1 = 0.7 mS, degenerated lvt loads with Gm near 0.3*gm1, a long input pair for a low 1/f corner.
      - noise at every corner prints irn_uvrms and each op-amp's input noise at 100 kHz (en1_nv, en2_nv, en_nv).
-     - @DR4@
+     - Met. irn_uvrms 57.1 at ss_hot, the worst corner, against 60. en_nv 13.2 nV/rtHz at ss_hot and ff_hot and 11.1 at tt, above the plan's budget of 11 at ss_hot. The per-device contributions are not printed yet (pending list).
    * - DR5
      - At ff_cold a class-A stage 2 at 150 uA runs at 2.45 times the peak load current, and the two HD3 terms add to about -48 dBc.
      - risks hd3
-     - Stage-2 current of 190 uA per side in section 1 and 120 uA in section 2, set per section by the bias block.
+     - Class-A stage-2 current set per section by the bias block, and a more linear input pair.
      - hd3 at every corner.
-     - @DR5@
+     - Met. hd3 -64.1 dBc at ff_hot and -64.4 dBc at ff_cold, -71.2 dBc at best. The stage-2 currents are 160 and 150 uA per side, not the plan's 190 and 120, because the larger stage-1 tail took budget and section 2 sinks the larger Miller current. The crossings (doc/crossings.md) read -63.0 dBc at fast, hot and 1.62 V.
    * - DR6
      - Entered from full activity, floating stage-2 gates let the lvt PMOS feed about 34 uA into the signal pins for milliseconds.
      - blocks pd_current in duty-cycled use
-     - pd pulls the stage-2 gates to vdd and opens a pfet_01v8 header above both stage-2 devices.
+     - pd opens a pfet_01v8 header above both stage-2 devices, and every mirror gate goes to its rail.
      - pd enters power-down during a 0.8 Vppd signal and averages the vdd current 20 to 50 us later.
-     - @DR6@
+     - Met. ipd_ua 1.30 at ff_hot against 2. The stage-2 gates are now tied to their outputs in power-down rather than to vdd (doc/failures.md), and the pfet_01v8 header holds stage 2 off. The stage-1 lvt loads then stand alone between vdd and the outputs and leak about 0.34 uA of that total.
    * - DR7
      - A clamp tied to vcm draws tens of uA from it when the input common mode is off, so a vcm source of some kohm moves.
      - risks wakeup
      - The clamp shorts outp to outn and mp to mn, holds mp and mn at a replica level and never touches vcm.
      - wake with vcm through 1 kohm and the input common mode 0.1 V high.
-     - @DR7@
+     - Met. t_wake_us 0.67 to 1.74 us at the five corners against 5.
    * - DR8
      - The one-shot's R*C interval is shortest where the Miller charge is not smaller, and a wake deck at nominal codes understates the charge.
      - risks wakeup
      - The one-shot is sized for the short end of its spread. The wake deck runs at tcc = 7 and tc1 = 15.
-     - wake at every corner at the largest codes, printing clamp_us. The crossing runs outside CI are not built yet (pending).
-     - @DR8@
+     - wake at every corner at the largest codes, printing clamp_us, and at the crossings by make crossings.
+     - Met. clamp_us 1.12 (ff_cold) to 1.92 us (ss_cold). At slow, cold, 1.62 V with R and C low the crossing run reads clamp_us 1.17 and t_wake_us 0.60 us, and the slowest crossing wake-up is 3.23 us at fast, hot, 1.98 V with R and C high.
    * - DR9
      - Binary Miller weights give a largest step near 8%, a quantization floor of about +-4% after trim.
      - minor
      - The floor is stated. The lever is a narrow wu spread.
-     - The per-corner trim table of the second release (pending). trim prints the picked codes and the untrimmed corner at every corner.
-     - @DR9@
+     - trim at every corner prints the picked codes and the untrimmed corner, and make crossings repeats it at six more corners. The per-corner trim table of the second release is pending.
+     - Met at every corner. After trim the corner lies between 0.977 and 1.020 MHz, and in the crossing runs between 0.975 and 1.034 MHz. The untrimmed corner spans 0.745 to 1.342 MHz, wider than planned because the input pair now runs in moderate inversion, so the Miller bank was widened. The ends use its first and last codes (ss_hot, ff_cold and the crossing at fast, hot, R and C high), so little range is left.
 
 Later cases
 -----------
@@ -86,5 +86,5 @@ Later cases
    * - S1
      - Stage 1 slews on in-band signals. Each op-amp input carries vx = vout*w/wu, and at 700 kHz and 0.8 Vppd biquad 2's pair must steer far more Miller current than its tail gives. Small-signal AC, the 200 kHz function tones and the 100 kHz HD3 test never see it.
      - More stage-1 current at the same gm1, within the power budget, and the largest linear input stated against frequency.
-     - swing: a 0.8 Vppd and a 0.08 Vppd tone at 700 kHz, trimmed, every corner. Own row swing_700k holds the compression to 1 dB.
-     - @S1@
+     - swing: a 0.8 Vppd and a 0.08 Vppd tone at 700 kHz, trimmed, every corner. The project's own row swing_700k holds the compression to 1 dB. make linearity sweeps the frequency and the amplitude at tt.
+     - Open. swing_700k reads 1.33 (ss_hot) to 2.79 dB (ff_cold), down from 5.9 dB at tt with the first op-amp. Stage 1 now runs 151 uA at gm/Id 9.5. Three attempts are recorded in the pending list. From make linearity at tt, 0.8 Vppd stays within 1 dB up to about 560 kHz, and at 700 kHz about 0.62 Vppd does. The README states this beside the ports.

@@ -14,20 +14,43 @@ mongmrc is a hard-macro channel filter for the zero-IF receiver of a short-range
 
 This is the first cut on transistors. Every analog block is a schematic, and no block is drawn yet.
 
+## Results
+
+<!-- results table: written by tcl/readme_table.tcl from the signoff run's spec/table.md -->
+Every figure below comes from one whole signoff run (`make test`) at all five corners on the schematic netlists; no layout is extracted yet. Verdict of that run: OPEN.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Corner frequency at nominal codes, typical corner | at least 0.95, at most 1.05 | 0.99675 | MHz | tt | 0.99675 | 0.99675 | met on the schematic |
+| In-band tone gain in a transient after power-down release, trimmed | at least -0.5, at most 0.5 | -0.18607 | dB | ff_hot | -0.18607 | -0.011715 | met on the schematic |
+| 4 MHz tone rejection in the same transient | at least 40 | 45.319 | dB | ff_hot | 45.319 | 49.034 | met on the schematic |
+| Corner frequency after trim, extracted core | at least 0.95, at most 1.05 | 0.97725 | MHz | ff_hot | 0.97725 | 1.0197 | met on the schematic |
+| Passband peaking after trim | at most 0.5 | 0.13631 | dB | ss_cold | 0 | 0.13631 | met on the schematic |
+| Attenuation at 4 MHz after trim | at least 40 | 45.095 | dB | ff_hot | 45.095 | 48.914 | met on the schematic |
+| Input-referred noise, 1 kHz to 1 MHz, from .noise | at most 60 | 57.126 | uVrms | ss_hot | 41.821 | 57.126 | met on the schematic |
+| HD3 at 0.8 Vppd and 100 kHz | at most -50 | -64.063 | dBc | ff_hot | -71.21 | -64.063 | met on the schematic |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 1.7436 | us | ff_hot | 0.67393 | 1.7436 | met on the schematic |
+| Supply current in power-down, bench reference excluded | at most 2 | 1.2968 | uA | ff_hot | 1.2968 | 1.2968 | met on the schematic |
+| Supply power, active, no signal | at most 2 | 1.8759 | mW | tt | 1.8759 | 1.8759 | met on the schematic |
+| Op-amp phase margin with its in-circuit load, worst biquad and Miller code | at least 60 | 72.52 | deg | ff_hot | 72.52 | 83.599 | met on the schematic |
+| Common-mode loop phase margin, worst biquad | at least 60 |  | deg |  |  |  | not measured |
+| Model against transistors on corner frequency, worst of three code pairs | at most 3 |  | % |  |  |  | not measured |
+| Corner frequency at nominal codes, before trim | at least 0.95, at most 1.05 | 1.3415 | MHz | ff_cold | 0.74526 | 1.3415 | missed on the schematic (stretch) |
+| Output offset from mismatch before trim, mean and 3 sigma | at least -10, at most 10 | 7.0898 | mV | tt, 3sigma of 30 samples | -6.8343 | 7.0898 | met on the schematic (stretch) |
+| HD3 at 0.8 Vppd and 100 kHz, stretch | at most -60 | -64.063 | dBc | ff_hot | -71.21 | -64.063 | met on the schematic (stretch) |
+| Compression of a 0.8 Vppd tone at 700 kHz against 0.08 Vppd, trimmed | at most 1 | 2.787 | dB | ff_cold | 1.3307 | 2.787 | missed on the schematic |
+| Op-amp DC gain with its in-circuit load, worst section | at least 60 | 63.994 | dB | ff_hot | 63.994 | 72.845 | met on the schematic |
+<!-- end of results table -->
+
 ## Design
 
 Each section is an inverting Active-Gm-RC biquad with R1 = R2 = 8 kohm (res_high_po), C1 floating between the op-amp inputs and the Miller capacitors of the op-amp as the second integrating element. The op-amp's output resistance into R2 and the next stage is part of the design, so the sections are sized from the in-circuit relations, with k = 1 + Zo*sum(G) and the right-half-plane zero of R2 at gm2*R*wu.
 
-The op-amp is a two-stage Miller amplifier. Its nfet_01v8_lvt input pair (44/3) runs at gm/Id near 9.5 with gm1 = 0.73 mS on a 151 uA tail, so that stage 1 can steer the Miller current high in the band. The pfet_01v8_lvt loads (160/1 with 3.3 kohm source degeneration, Gm near 0.32*gm1) take their gates from the CMFB, which senses the outputs through two 200 kohm resistors, so one common-mode loop runs through both stages. Stage 2 is a pfet_01v8_lvt common source (160/1) on nfet_01v8 mirror sinks of 160 uA per side in section 1 and 150 uA in section 2, behind a pfet_01v8 power-down header. A res_high_po nulling resistor sits between each stage-1 output and its Miller bank.
+The op-amp is a two-stage Miller amplifier. The sizing figures in this paragraph come from block runs of the op-amp at tt on the schematic. Its nfet_01v8_lvt input pair (44/3) runs at gm/Id near 9.5 with gm1 = 0.73 mS on a 151 uA tail, so that stage 1 can steer the Miller current high in the band. The pfet_01v8_lvt loads (160/1 with 3.3 kohm source degeneration, Gm near 0.32*gm1) take their gates from the CMFB, which senses the outputs through two 200 kohm resistors, so one common-mode loop runs through both stages. Stage 2 is a pfet_01v8_lvt common source (160/1) on nfet_01v8 mirror sinks of 160 uA per side in section 1 and 150 uA in section 2, behind a pfet_01v8 power-down header. A res_high_po nulling resistor sits between each stage-1 output and its Miller bank.
 
-The C1 banks are a fixed part plus four binary MIM units behind transmission gates, and the Miller banks a fixed part plus three binary units switched on the stage-1 side. The Miller bank sets the corner and the C1 bank the shape. At nominal codes (tc1 = 7, tcc = 3) the corner is 1.00 MHz at tt. Over the five corners the untrimmed corner moves from 0.73 to 1.32 MHz, and trim brings every corner within 2.5%.
+The C1 banks are a fixed part plus four binary MIM units behind transmission gates, and the Miller banks a fixed part plus three binary units switched on the stage-1 side. The Miller bank sets the corner and the C1 bank the shape. In the signoff run under Results (schematic), the corner at nominal codes (tc1 = 7, tcc = 3) is 0.997 MHz at tt, the untrimmed corner moves from 0.745 to 1.342 MHz over the five corners, and trim brings every corner within 2.3%.
 
-The bias block mirrors ibias into each section's stage-1 and stage-2 currents. In power-down every mirror gate goes to its rail, the stage-2 header opens and each stage-2 gate is tied to its own output, so the Miller capacitors keep their working charge. At release a one-shot (poly resistor, MIM capacitor, Schmitt trigger) holds the clamp for 1.1 to 1.9 us. The clamp shorts outp to outn and mp to mn and holds mp and mn at a replica of the stage-2 gate level. It never touches vcm.
-
-## Results
-
-<!-- results table: written by tcl/readme_table.tcl from the signoff run's spec/table.md -->
-<!-- end of results table -->
+The bias block mirrors ibias into each section's stage-1 and stage-2 currents. In power-down every mirror gate goes to its rail, the stage-2 header opens and each stage-2 gate is tied to its own output, so the Miller capacitors keep their working charge. At release a one-shot (poly resistor, MIM capacitor, Schmitt trigger) holds the clamp for 1.1 to 1.9 us in that run. The clamp shorts outp to outn and mp to mn and holds mp and mn at a replica of the stage-2 gate level. It never touches vcm.
 
 ## Ports
 
@@ -62,6 +85,26 @@ The specification's HD3 row holds at 100 kHz. The 700 kHz row (swing_700k, at mo
 | mongmrc_bias | xschem/mongmrc_bias.sch | reference mirror, per-section currents, power-down switches, clamp one-shot and replica |
 | mongmrc_biquad1, mongmrc_biquad2 | spice/mongmrc_biquad.spice | one section each: op-amp, R1, R2, both banks, estimated wire loads |
 | mongmrc | spice/mongmrc.spice | the macro: bias and both sections |
+
+## Benches
+
+Every bench drives the filter through 50 ohm per side with real edges, feeds vcm from vdd/2 through 1 kohm and ibias from a separate supply, and loads the output with 25 kohm and 2 pF per side. Benches that need a trimmed filter run the trim search themselves (tcl/mongmrc.tcl).
+
+| Bench | What it does | Figures |
+|---|---|---|
+| ac | AC at nominal codes | f3db_mhz |
+| trim | AC at all 128 code pairs, picks the pair nearest 1 MHz with a good shape | f3db_mhz, peaking_db, atten_4mhz_db, gain_700k_db, code_c1, code_cc, f3db_untrimmed_mhz |
+| func | pd released at 1 us with 0.2 Vppd tones at 200 kHz and 4 MHz, trimmed | gain_db, reject_db |
+| noise | .noise from 1 kHz to 1 MHz, and each op-amp's input noise at 100 kHz | irn_uvrms, en_nv, en1_nv, en2_nv |
+| hd3 | 0.8 Vppd at 100 kHz, trimmed | hd3_dbc |
+| swing | 0.8 and 0.08 Vppd at 700 kHz, trimmed | compress_700k_db, hd3_700k_dbc |
+| wake | pd released at tc1 = 15 and tcc = 7 with the input common mode 0.1 V high | t_wake_us, clamp_us |
+| pd | pd raised during a 0.8 Vppd tone, vdd current averaged 20 to 50 us later | ipd_ua |
+| power | no signal | power_mw |
+| loop | the op-amp's own gain in the closed sections at every Miller code, the CMFB loop broken at its output, operating points | pm_dm_deg, pm_cm_deg, wu1_mhz, wu2_mhz |
+| offset | operating point, 30 mismatch samples | vos_mv, stage common modes and stage-2 currents |
+| ota | the op-amp alone in each section's loop | wu, Zo, margin and DC gain per section |
+| bias | the bias block alone through a power-down release | currents, clamp_us, tbias_us |
 
 ## Running
 

@@ -39,6 +39,7 @@ Every figure below comes from one whole signoff run (`make test`) at all five co
 | Output offset from mismatch before trim, mean and 3 sigma | at least -10, at most 10 | 7.0898 | mV | tt, 3sigma of 30 samples | -6.8343 | 7.0898 | met on the schematic (stretch) |
 | HD3 at 0.8 Vppd and 100 kHz, stretch | at most -60 | -64.063 | dBc | ff_hot | -71.21 | -64.063 | met on the schematic (stretch) |
 | Compression of a 0.8 Vppd tone at 700 kHz against 0.08 Vppd, trimmed | at most 1 | 2.787 | dB | ff_cold | 1.3307 | 2.787 | missed on the schematic |
+| Bias currents within 2% of final after power-down release, block alone | at most 1 | 0.25026 | us | ss_cold | 0.23557 | 0.25026 | met on the schematic |
 | Op-amp DC gain with its in-circuit load, worst section | at least 60 | 63.994 | dB | ff_hot | 63.994 | 72.845 | met on the schematic |
 <!-- end of results table -->
 

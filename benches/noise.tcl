@@ -45,10 +45,21 @@ mongmrc::main {
     set text [join [list [mongmrc::deck_head "mongmrc noise"] \
         ".param tc1 = [dict get $picked tc1] tcc = [dict get $picked tcc]" \
         "vsig sigp sign dc 0 ac 1" "vsign sign 0 dc {vdd / 2}" "vpdrv pdrv 0 0" \
-        ".control" "noise v(outp, outn) vsig dec 20 1k 1meg" \
-        "setplot noise2" "print inoise_total > irn.txt" ".endc"] \n]
+        ".control" "noise v(outp, outn) vsig dec 20 1k 1meg 1" \
+        "setplot noise2" "print inoise_total > irn.txt" "print all > summary.txt" ".endc"] \n]
     mongmrc::simulate noise $text
     mongmrc::figure irn_uvrms [expr {[printed irn.txt inoise_total] * 1e6}]
+
+    # LARGEST CONTRIBUTIONS
+    set channel [open [file join [mongmrc::setting DIR] summary.txt]]
+    set summary [read $channel]
+    close $channel
+    foreach pair [lrange [mongmrc::noise_shares $summary inoise_total] 0 5] {
+        lassign $pair device share
+        set line [format "noise share %.1f%% %s" [expr {$share * 100}] $device]
+        puts $line
+        mongmrc::note $line
+    }
 
     set en1 [opamp_noise section1 25.4p 39.6p 8k]
     set en2 [opamp_noise section2 10.4p 97p 25k]

@@ -38,8 +38,8 @@ Findings DR1 to DR9
      - Resistor excess noise, loads, stage 2 and 1/f put each op-amp near 13 nV/rtHz at ss_hot, about 55 uVrms in all.
      - risks noise
      - gm1 = 0.7 mS, degenerated lvt loads with Gm near 0.3*gm1, a long input pair for a low 1/f corner.
-     - noise at every corner prints irn_uvrms and each op-amp's input noise at 100 kHz (en1_nv, en2_nv, en_nv).
-     - Met. irn_uvrms 57.1 at ss_hot, the worst corner, against 60. en_nv 13.2 nV/rtHz at ss_hot and ff_hot and 11.1 at tt, above the plan's budget of 11 at ss_hot. The per-device contributions are not printed yet (pending list).
+     - noise at every corner prints irn_uvrms, each op-amp's input noise at 100 kHz (en1_nv, en2_nv, en_nv) and the six largest shares of the noise power by device.
+     - Met. irn_uvrms 57.1 at ss_hot, the worst corner, against 60. en_nv 13.2 nV/rtHz at ss_hot and ff_hot and 11.1 at tt, above the plan's budget of 11 at ss_hot. The noise bench at ss_hot lists the largest shares of the noise power: each input device of section 1 13.4%, of section 2 7.0%, and each stage-2 sink of section 2 3.7%.
    * - DR5
      - At ff_cold a class-A stage 2 at 150 uA runs at 2.45 times the peak load current, and the two HD3 terms add to about -48 dBc.
      - risks hd3

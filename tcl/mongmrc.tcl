@@ -370,6 +370,36 @@ proc mongmrc::tone_run {name vppd freq tc1 tcc} {
     return [dict create gain [expr {$first / $drive}] hd3 [expr {$third / $first}]]
 }
 
+# Shares of the total noise power by device, largest first, from the lines
+# "NAME = value" that ngspice prints for a noise summary. A device line is
+# TOTAL.DEVICE, and its parts (TOTAL.DEVICE.id, .1overf and so on) extend it
+# by one more field, so a name whose parent is also listed is a part.
+proc mongmrc::noise_shares {text total} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "unreadable noise summary line: $line"
+        }
+        dict set values $name $value
+    }
+    if {![dict exists $values $total] || [dict get $values $total] <= 0} {
+        error "noise summary has no $total"
+    }
+    set power [expr {[dict get $values $total] ** 2}]
+    set shares {}
+    dict for {name value} $values {
+        if {![string match $total.* $name]} continue
+        set parent [join [lrange [split $name .] 0 end-1] .]
+        if {$parent ne $total && [dict exists $values $parent]} continue
+        lappend shares [list [string range $name [string length $total.] end] [expr {$value ** 2 / $power}]]
+    }
+    if {[llength $shares] == 0} {
+        error "noise summary lists no device under $total"
+    }
+    return [lsort -real -decreasing -index 1 $shares]
+}
+
 # LOOPS
 
 # Phase margin of a loop gain given as real and imaginary parts: 180 deg plus

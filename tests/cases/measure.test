@@ -82,6 +82,38 @@ test response-mismatch {gain list shorter than frequency list} -body {
     mongmrc::response {1e3 1e4 1e5} {0 -1}
 } -returnCodes error -match glob -result {response needs*}
 
+# NOISE SHARES
+
+set summary {inoise_total = 5.0e-05
+inoise_total.m.x1.mn = 3.0e-05
+inoise_total.m.x1.mn.id = 2.9e-05
+inoise_total.m.x1.mn.1overf = 0.5e-05
+inoise_total.r.x2 = 4.0e-05
+inoise_total.r.x2.thermal = 4.0e-05
+onoise_total = 1.0e-04}
+
+test shares-order {the larger device leads, parts are not devices} -body {
+    set result {}
+    foreach pair [mongmrc::noise_shares $summary inoise_total] {
+        lappend result [lindex $pair 0] [format %.2f [lindex $pair 1]]
+    }
+    set result
+} -result {r.x2 0.64 m.x1.mn 0.36}
+
+test shares-swapped {the same with the two devices listed the other way} -body {
+    set swapped [string map {3.0e-05 4.0e-05 4.0e-05 3.0e-05} $summary]
+    lassign [lindex [mongmrc::noise_shares $swapped inoise_total] 0] device share
+    list $device [format %.2f $share]
+} -result {m.x1.mn 0.64}
+
+test shares-garbled {a line with no number fails} -body {
+    mongmrc::noise_shares "inoise_total = 5e-5\ninoise_total.m.x1 = abc" inoise_total
+} -returnCodes error -match glob -result {unreadable*}
+
+test shares-no-total {a summary without its total fails} -body {
+    mongmrc::noise_shares "inoise_total.m.x1 = 3e-5" inoise_total
+} -returnCodes error -match glob -result {*has no inoise_total}
+
 # TRIM PICK
 
 proc row {tc1 tcc f3db g700 {peak 0.0}} {

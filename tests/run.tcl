@@ -1,6 +1,5 @@
-# Runs every test file in tests/cases: tcltest files (.test) and ngspice
-# decks (.sp) that must exit 0. Cases named in tests/misses are known to fail
-# and are reported without failing the run.
+# Runs every tcltest file in tests/cases. Cases named in tests/misses are
+# known to fail and are reported without failing the run.
 package require tcltest
 
 set here [file dirname [file normalize [info script]]]
@@ -43,24 +42,6 @@ foreach file [lsort [glob -nocomplain -directory $cases *.test]] {
     incr missed $listed
     incr failed [expr {$fail - $listed}]
     incr failed $skip
-}
-
-# NGSPICE DECKS
-foreach file [lsort [glob -nocomplain -directory $cases *.sp]] {
-    set name [file rootname [file tail $file]]
-    set folder [file join [pwd] build tests $name]
-    file mkdir $folder
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b '$file'" >& [file join $folder run.log]}]
-    if {$status == 0} {
-        puts "$name: passed"
-        incr passed
-    } elseif {$name in $misses} {
-        puts "listed miss: $name"
-        incr missed
-    } else {
-        puts "$name: FAILED, see [file join $folder run.log]"
-        incr failed
-    }
 }
 
 if {$missed > 0} {

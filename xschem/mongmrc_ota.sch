@@ -44,7 +44,7 @@ C {lab_pin.sym} 540 -340 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 500 -310 0 0 {name=l6 lab=ib1}
 C {lab_pin.sym} 540 -280 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 540 -310 0 1 {name=l8 lab=vss}
-T {32 x ib1, 150 uA; 0.5 uA/sq stays saturated at ss_cold} 460 -265 0 0 0.2 0.2 {}
+T {16 x ib1, about 150 uA; 0.5 uA/sq stays saturated at ss_cold} 460 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -310 0 0 {name=M3
 L=3
 W=44

@@ -1,16 +1,5 @@
 source [file join [file dirname [info script]] .. tcl mongmrc.tcl]
 
-# Reads "name = value" that ngspice printed into a file.
-proc printed {file name} {
-    set channel [open [file join [mongmrc::setting DIR] $file]]
-    set text [read $channel]
-    close $channel
-    if {![regexp "$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-        error "no $name in $file"
-    }
-    return $value
-}
-
 # Op-amp input noise: the cell alone in its section's loop, with noiseless
 # resistors and capacitors from the testbench and a source in series with one
 # input, so that the input-referred spectrum is the op-amp's own.
@@ -46,14 +35,18 @@ mongmrc::main {
         ".param tc1 = [dict get $picked tc1] tcc = [dict get $picked tcc]" \
         "vsig sigp sign dc 0 ac 1" "vsign sign 0 dc {vdd / 2}" "vpdrv pdrv 0 0" \
         ".control" "noise v(outp, outn) vsig dec 20 1k 1meg 1" \
-        "setplot noise2" "print inoise_total > irn.txt" "print all > summary.txt" ".endc"] \n]
+        "setplot noise2" "print all > summary.txt" ".endc"] \n]
     mongmrc::simulate noise $text
-    mongmrc::figure irn_uvrms [expr {[printed irn.txt inoise_total] * 1e6}]
-
-    # LARGEST CONTRIBUTIONS
     set channel [open [file join [mongmrc::setting DIR] summary.txt]]
     set summary [read $channel]
     close $channel
+    set values [mongmrc::printed_values $summary]
+    if {![dict exists $values inoise_total]} {
+        error "the noise summary has no inoise_total"
+    }
+    mongmrc::figure irn_uvrms [expr {[dict get $values inoise_total] * 1e6}]
+
+    # LARGEST CONTRIBUTIONS
     foreach pair [lrange [mongmrc::noise_shares $summary inoise_total] 0 5] {
         lassign $pair device share
         set line [format "noise share %.1f%% %s" [expr {$share * 100}] $device]

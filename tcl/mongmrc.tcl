@@ -370,19 +370,25 @@ proc mongmrc::tone_run {name vppd freq tc1 tcc} {
     return [dict create gain [expr {$first / $drive}] hd3 [expr {$third / $first}]]
 }
 
+# The lines "NAME = value" that ngspice prints, as a dict.
+proc mongmrc::printed_values {text} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "unreadable printed line: $line"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
 # Shares of the total noise power by device, largest first, from the lines
 # "NAME = value" that ngspice prints for a noise summary. A device line is
 # TOTAL.DEVICE, and its parts (TOTAL.DEVICE.id, .1overf and so on) extend it
 # by one more field, so a name whose parent is also listed is a part.
 proc mongmrc::noise_shares {text total} {
-    set values {}
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} continue
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
-            error "unreadable noise summary line: $line"
-        }
-        dict set values $name $value
-    }
+    set values [printed_values $text]
     if {![dict exists $values $total] || [dict get $values $total] <= 0} {
         error "noise summary has no $total"
     }

@@ -413,7 +413,7 @@ C {lab_pin.sym} 1820 -2620 0 1 {name=l129 lab=vdd}
 T {lvt conducts near vdd - 0.7 V} 1740 -2575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -2840 0 0 {name=M27
 L=1
-W=14.5
+W=16
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -422,7 +422,7 @@ C {lab_pin.sym} 220 -2810 0 1 {name=l130 lab=rep}
 C {lab_pin.sym} 180 -2840 0 0 {name=l131 lab=rep}
 C {lab_pin.sym} 220 -2870 0 1 {name=l132 lab=head}
 C {lab_pin.sym} 220 -2840 0 1 {name=l133 lab=vdd}
-T {stage-2 replica, 1/11 of M8: stage 2 outruns its sinks while clamped, so the outputs rise, never fall} 140 -2795 0 0 0.2 0.2 {}
+T {stage-2 replica, 1/10 of M8} 140 -2795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 -2840 0 0 {name=M28
 L=0.5
 W=2

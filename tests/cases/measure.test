@@ -108,7 +108,7 @@ test shares-swapped {the same with the two devices listed the other way} -body {
 
 test shares-garbled {a line with no number fails} -body {
     mongmrc::noise_shares "inoise_total = 5e-5\ninoise_total.m.x1 = abc" inoise_total
-} -returnCodes error -match glob -result {unreadable*}
+} -returnCodes error -match glob -result {unreadable printed line*}
 
 test shares-no-total {a summary without its total fails} -body {
     mongmrc::noise_shares "inoise_total.m.x1 = 3e-5" inoise_total

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing the first cut, with its cause and the fix that stands. Figures are from schematic simulations at the corner named.
+Each entry is a failure met while designing the first cut, with its cause and the fix that stands. Figures are from single-bench schematic runs (`signoff sim`) at the corner named, made while designing.
 
 ## Op-amp stage-1 loads out of saturation at ss_cold
 A plain lvt PMOS load sized for gm at most 0.3*gm1 needed a long, narrow device whose Vsg left too little room under the stage-2 PMOS gate at 1.62 V and -20 C. We moved the loads to moderate inversion (pfet_01v8_lvt 80/1) and degenerated them with a 2.7 kohm res_high_po, which keeps their effective Gm near 0.3*gm1 with about 0.12 V of drop.

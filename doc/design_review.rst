@@ -63,7 +63,7 @@ Findings DR1 to DR9
      - risks wakeup
      - The one-shot is sized for the short end of its spread. The wake deck runs at tcc = 7 and tc1 = 15.
      - wake at every corner at the largest codes, printing clamp_us, and at the crossings by make crossings.
-     - Met. clamp_us 1.12 (ff_cold) to 1.92 us (ss_cold). At slow, cold, 1.62 V with R and C low the crossing run reads clamp_us 1.17 and t_wake_us 0.60 us, and the slowest crossing wake-up is 3.23 us at fast, hot, 1.98 V with R and C high.
+     - Met. clamp_us 1.12 (ff_cold) to 1.92 us (ss_cold). At slow, cold, 1.62 V with R and C low the crossing run reads clamp_us 1.17 and t_wake_us 0.60 us, and the slowest crossing wake-up is 3.20 us at fast, hot, 1.98 V with R and C high.
    * - DR9
      - Binary Miller weights give a largest step near 8%, a quantization floor of about +-4% after trim.
      - minor

@@ -57,7 +57,7 @@ Findings DR1 to DR9
      - risks wakeup
      - The clamp shorts outp to outn and mp to mn, holds mp and mn at a replica level and never touches vcm.
      - wake with vcm through 1 kohm and the input common mode 0.1 V high.
-     - Met. t_wake_us 0.67 to 1.74 us at the five corners against 5.
+     - Met. t_wake_us 0.66 to 1.73 us at the five corners against 5.
    * - DR8
      - The one-shot's R*C interval is shortest where the Miller charge is not smaller, and a wake deck at nominal codes understates the charge.
      - risks wakeup

@@ -22,14 +22,14 @@ Every figure below comes from one whole signoff run (`make test`) at all five co
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Corner frequency at nominal codes, typical corner | at least 0.95, at most 1.05 | 0.99675 | MHz | tt | 0.99675 | 0.99675 | met on the schematic |
-| In-band tone gain in a transient after power-down release, trimmed | at least -0.5, at most 0.5 | -0.18607 | dB | ff_hot | -0.18607 | -0.011715 | met on the schematic |
+| In-band tone gain in a transient after power-down release, trimmed | at least -0.5, at most 0.5 | -0.18609 | dB | ff_hot | -0.18609 | -0.011715 | met on the schematic |
 | 4 MHz tone rejection in the same transient | at least 40 | 45.319 | dB | ff_hot | 45.319 | 49.034 | met on the schematic |
 | Corner frequency after trim, extracted core | at least 0.95, at most 1.05 | 0.97725 | MHz | ff_hot | 0.97725 | 1.0197 | met on the schematic |
 | Passband peaking after trim | at most 0.5 | 0.13631 | dB | ss_cold | 0 | 0.13631 | met on the schematic |
 | Attenuation at 4 MHz after trim | at least 40 | 45.095 | dB | ff_hot | 45.095 | 48.914 | met on the schematic |
 | Input-referred noise, 1 kHz to 1 MHz, from .noise | at most 60 | 57.126 | uVrms | ss_hot | 41.821 | 57.126 | met on the schematic |
 | HD3 at 0.8 Vppd and 100 kHz | at most -50 | -64.063 | dBc | ff_hot | -71.21 | -64.063 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.7436 | us | ff_hot | 0.67393 | 1.7436 | met on the schematic |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 1.7336 | us | ff_hot | 0.66393 | 1.7336 | met on the schematic |
 | Supply current in power-down, bench reference excluded | at most 2 | 1.2968 | uA | ff_hot | 1.2968 | 1.2968 | met on the schematic |
 | Supply power, active, no signal | at most 2 | 1.8759 | mW | tt | 1.8759 | 1.8759 | met on the schematic |
 | Op-amp phase margin with its in-circuit load, worst biquad and Miller code | at least 60 | 72.52 | deg | ff_hot | 72.52 | 83.599 | met on the schematic |
@@ -40,7 +40,7 @@ Every figure below comes from one whole signoff run (`make test`) at all five co
 | HD3 at 0.8 Vppd and 100 kHz, stretch | at most -60 | -64.063 | dBc | ff_hot | -71.21 | -64.063 | met on the schematic (stretch) |
 | Compression of a 0.8 Vppd tone at 700 kHz against 0.08 Vppd, trimmed | at most 1 | 2.787 | dB | ff_cold | 1.3307 | 2.787 | missed on the schematic |
 | Bias currents within 2% of final after power-down release, block alone | at most 1 | 0.25026 | us | ss_cold | 0.23557 | 0.25026 | met on the schematic |
-| Op-amp DC gain with its in-circuit load, worst section | at least 60 | 63.994 | dB | ff_hot | 63.994 | 72.845 | met on the schematic |
+| Op-amp DC gain with its in-circuit load, worst section | at least 60 | 63.993 | dB | ff_hot | 63.993 | 72.845 | met on the schematic |
 <!-- end of results table -->
 
 ## Design

@@ -16,7 +16,7 @@ iib2_1 vdd ib2_1 16u
 rib2_1 vdd ib2_1 1g
 rpd1 low pd1 1k
 rclamp1 low clamp1 1k
-xota1 vdd1 0 xp1 xn1 op1 on1 mp1 mn1 vcm ib1_1 ib2_1 pd1 clamp1 cm1 cm1 mongmrc_ota
+xota1 vdd1 0 xp1 xn1 op1 on1 mp1 mn1 vcm ib1_1 ib2_1 pd1 clamp1 eop1 eon1 mongmrc_ota
 
 vsp1 sp1 0 dc {vdd/2} ac 0.5
 vsn1 sn1 0 dc {vdd/2} ac 0.5 180
@@ -43,7 +43,7 @@ iib2_2 vdd ib2_2 15u
 rib2_2 vdd ib2_2 1g
 rpd2 low pd2 1k
 rclamp2 low clamp2 1k
-xota2 vdd2 0 xp2 xn2 op2 on2 mp2 mn2 vcm ib1_2 ib2_2 pd2 clamp2 cm2 cm2 mongmrc_ota
+xota2 vdd2 0 xp2 xn2 op2 on2 mp2 mn2 vcm ib1_2 ib2_2 pd2 clamp2 eop2 eon2 mongmrc_ota
 
 vsp2 sp2 0 dc {vdd/2} ac 0.5
 vsn2 sn2 0 dc {vdd/2} ac 0.5 180

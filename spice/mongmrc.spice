@@ -6,9 +6,9 @@
 xbias vdd vss ibias pd ib1_1 ib2_1 ib1_2 ib2_2 clamp mongmrc_bias
 
 xbq1 vdd vss inp inn midp midn vcm ib1_1 ib2_1 pd clamp
-+ tc1_3 tc1_2 tc1_1 tc1_0 tcc_2 tcc_1 tcc_0 cm1 cm1 mongmrc_biquad1
++ tc1_3 tc1_2 tc1_1 tc1_0 tcc_2 tcc_1 tcc_0 mongmrc_biquad1
 xbq2 vdd vss midp midn outp outn vcm ib1_2 ib2_2 pd clamp
-+ tc1_3 tc1_2 tc1_1 tc1_0 tcc_2 tcc_1 tcc_0 cm2 cm2 mongmrc_biquad2
++ tc1_3 tc1_2 tc1_1 tc1_0 tcc_2 tcc_1 tcc_0 mongmrc_biquad2
 
 * wire loads, estimated: bias lines and the section-to-section run
 cwb1 ib1_1 vss 50f

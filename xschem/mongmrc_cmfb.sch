@@ -70,14 +70,6 @@ C {lab_pin.sym} 820 -640 0 0 {name=l16 lab=nbias}
 C {lab_pin.sym} 860 -610 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 860 -640 0 1 {name=l18 lab=vss}
 T {2 x ib1 = 20 uA} 780 -595 0 0 0.2 0.2 {}
-C {capa.sym} 1160 -640 0 0 {name=C1
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 1160 -670 0 0 {name=l19 lab=avg}
-C {lab_pin.sym} 1160 -610 0 0 {name=l20 lab=vss}
-T {wire-load estimate} 1100 -595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -640 0 0 {name=M4
 L=1
 W=20

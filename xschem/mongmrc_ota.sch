@@ -18,8 +18,8 @@ C {ipin.sym} -200 -560 0 0 {name=p10 lab=ib1}
 C {ipin.sym} -200 -600 0 0 {name=p11 lab=ib2}
 C {ipin.sym} -200 -640 0 0 {name=p12 lab=pd}
 C {ipin.sym} -200 -680 0 0 {name=p13 lab=clamp}
-C {opin.sym} -200 -720 0 0 {name=p14 lab=cmo}
-C {ipin.sym} -200 -760 0 0 {name=p15 lab=cmi}
+C {ipin.sym} -200 -720 0 0 {name=p14 lab=sensep}
+C {ipin.sym} -200 -760 0 0 {name=p15 lab=sensen}
 T {STAGE 1} 140 -210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -310 0 0 {name=M1
 L=1
@@ -113,31 +113,6 @@ C {lab_pin.sym} 520 -560 0 0 {name=l28 lab=vdd}
 C {lab_pin.sym} 520 -500 0 0 {name=l29 lab=lsn}
 C {lab_pin.sym} 500 -530 0 0 {name=l30 lab=vss}
 T {matches R1} 460 -485 0 0 0.2 0.2 {}
-T {WIRE LOADS} 140 -760 0 0 0.3 0.3 {}
-C {capa.sym} 200 -860 0 0 {name=C1
-m=1
-value=20f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 200 -890 0 0 {name=l31 lab=gp}
-C {lab_pin.sym} 200 -830 0 0 {name=l32 lab=vss}
-T {wire-load estimate} 140 -815 0 0 0.2 0.2 {}
-C {capa.sym} 520 -860 0 0 {name=C2
-m=1
-value=20f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 520 -890 0 0 {name=l33 lab=gn}
-C {lab_pin.sym} 520 -830 0 0 {name=l34 lab=vss}
-T {wire-load estimate} 460 -815 0 0 0.2 0.2 {}
-C {capa.sym} 840 -860 0 0 {name=C3
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 840 -890 0 0 {name=l35 lab=tail}
-C {lab_pin.sym} 840 -830 0 0 {name=l36 lab=vss}
-T {wire-load estimate} 780 -815 0 0 0.2 0.2 {}
 T {STAGE 2} 140 -1090 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -1190 0 0 {name=R3
 W=2.85
@@ -235,11 +210,11 @@ T {COMMON-MODE FEEDBACK} 140 -1640 0 0 0.3 0.3 {}
 C {mongmrc_cmfb.sym} 200 -1740 0 0 {name=x1}
 C {lab_pin.sym} 100 -1730 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 100 -1710 0 0 {name=l68 lab=vss}
-C {lab_pin.sym} 100 -1690 0 0 {name=l69 lab=outp}
-C {lab_pin.sym} 100 -1670 0 0 {name=l70 lab=outn}
+C {lab_pin.sym} 100 -1690 0 0 {name=l69 lab=sensep}
+C {lab_pin.sym} 100 -1670 0 0 {name=l70 lab=sensen}
 C {lab_pin.sym} 100 -1650 0 0 {name=l71 lab=vcm}
 C {lab_pin.sym} 100 -1630 0 0 {name=l72 lab=ib1}
-C {lab_pin.sym} 100 -1610 0 0 {name=l73 lab=cmo}
+C {lab_pin.sym} 100 -1610 0 0 {name=l73 lab=cmi}
 T {POWER DOWN} 140 -1970 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -2070 0 0 {name=M13
 L=0.35
@@ -296,23 +271,11 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1500 -2040 0 1 {name=l90 lab=cmo}
+C {lab_pin.sym} 1500 -2040 0 1 {name=l90 lab=cmi}
 C {lab_pin.sym} 1460 -2070 0 0 {name=l91 lab=pdb}
 C {lab_pin.sym} 1500 -2100 0 1 {name=l92 lab=vdd}
 C {lab_pin.sym} 1500 -2070 0 1 {name=l93 lab=vdd}
-T {cmo pull-up} 1420 -2025 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -2070 0 0 {name=M18
-L=0.5
-W=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1820 -2040 0 1 {name=l94 lab=cmi}
-C {lab_pin.sym} 1780 -2070 0 0 {name=l95 lab=pdb}
-C {lab_pin.sym} 1820 -2100 0 1 {name=l96 lab=vdd}
-C {lab_pin.sym} 1820 -2070 0 1 {name=l97 lab=vdd}
-T {cmi pull-up} 1740 -2025 0 0 0.2 0.2 {}
+T {cmi pull-up} 1420 -2025 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -2290 0 0 {name=M19
 L=0.35
 W=4

@@ -53,9 +53,9 @@ T {pd} -75 224 0 0 0.15 0.15 {}
 B 5 -102.5 247.5 -97.5 252.5 {name=clamp dir=in}
 L 4 -100 250 -80 250 {}
 T {clamp} -75 244 0 0 0.15 0.15 {}
-B 5 -102.5 267.5 -97.5 272.5 {name=cmo dir=out}
+B 5 -102.5 267.5 -97.5 272.5 {name=sensep dir=in}
 L 4 -100 270 -80 270 {}
-T {cmo} -75 264 0 0 0.15 0.15 {}
-B 5 -102.5 287.5 -97.5 292.5 {name=cmi dir=in}
+T {sensep} -75 264 0 0 0.15 0.15 {}
+B 5 -102.5 287.5 -97.5 292.5 {name=sensen dir=in}
 L 4 -100 290 -80 290 {}
-T {cmi} -75 284 0 0 0.15 0.15 {}
+T {sensen} -75 284 0 0 0.15 0.15 {}

@@ -1,5 +1,9 @@
-mongmrc_ota block bench: loaded gain and output impedance of the op-amp in each biquad section
+mongmrc_ota block bench: loaded gain, output impedance and margin of the op-amp in each section's network
 .include ../build/xschem/mongmrc_ota.spice
+.include ../build/xschem/mongmrc_c1bank1.spice
+.include ../build/xschem/mongmrc_c1bank2.spice
+.include ../build/xschem/mongmrc_ccbank1.spice
+.include ../build/xschem/mongmrc_ccbank2.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -7,6 +11,21 @@ vref vref 0 {vdd/2}
 rvcm vref vcm 1k
 vmid mid 0 {vdd/2}
 vlow low 0 0
+
+* TRIM CODES, nominal C1 code, Miller code set by the control section
+.func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
+.param tcc = 3
+vhigh high 0 {vdd}
+rc13 low tc1_3 1k
+rc12 high tc1_2 1k
+rc11 high tc1_1 1k
+rc10 high tc1_0 1k
+vcc2 cc2 0 {vdd * bit(tcc, 2)}
+vcc1 cc1 0 {vdd * bit(tcc, 1)}
+vcc0 cc0 0 {vdd * bit(tcc, 0)}
+rcc2 cc2 tcc_2 1k
+rcc1 cc1 tcc_1 1k
+rcc0 cc0 tcc_0 1k
 
 * SECTION 1
 vsup1 vdd vdd1 0
@@ -22,18 +41,19 @@ vsp1 sp1 0 dc {vdd/2} ac 0.5
 vsn1 sn1 0 dc {vdd/2} ac 0.5 180
 rsp1 sp1 ip1 50
 rsn1 sn1 in1 50
-xr1p1 ip1 xn1 0 sky130_fd_pr__res_high_po W=1.41 L=33.5
-xr1n1 in1 xp1 0 sky130_fd_pr__res_high_po W=1.41 L=33.5
-xr2p1 eop1 xn1 0 sky130_fd_pr__res_high_po W=1.41 L=33.5
-xr2n1 eon1 xp1 0 sky130_fd_pr__res_high_po W=1.41 L=33.5
-xc1_1 xp1 xn1 sky130_fd_pr__cap_mim_m3_1 W=112.55 L=112.55
-xccp1 mp1 op1 sky130_fd_pr__cap_mim_m3_1 W=140.54 L=140.54
-xccn1 mn1 on1 sky130_fd_pr__cap_mim_m3_1 W=140.54 L=140.54
+xr1p1 ip1 xn1 0 sky130_fd_pr__res_high_po w=2.85 l=69
+xr1n1 in1 xp1 0 sky130_fd_pr__res_high_po w=2.85 l=69
+xr2p1 eop1 xn1 0 sky130_fd_pr__res_high_po w=2.85 l=69
+xr2n1 eon1 xp1 0 sky130_fd_pr__res_high_po w=2.85 l=69
+xc1_1 xp1 xn1 vdd 0 tc1_3 tc1_2 tc1_1 tc1_0 mongmrc_c1bank1
+xccp1 mp1 op1 vdd 0 tcc_2 tcc_1 tcc_0 mongmrc_ccbank1
+xccn1 mn1 on1 vdd 0 tcc_2 tcc_1 tcc_0 mongmrc_ccbank1
 vop1 op1 eop1 0
 von1 on1 eon1 0
 iinj1 eop1 eon1 dc 0 ac 0
-xrlp1 eop1 mid 0 sky130_fd_pr__res_high_po W=1.41 L=33.5
-xrln1 eon1 mid 0 sky130_fd_pr__res_high_po W=1.41 L=33.5
+* next section's input resistors
+xrlp1 eop1 mid 0 sky130_fd_pr__res_high_po w=2.85 l=69
+xrln1 eon1 mid 0 sky130_fd_pr__res_high_po w=2.85 l=69
 
 * SECTION 2
 vsup2 vdd vdd2 0
@@ -49,97 +69,91 @@ vsp2 sp2 0 dc {vdd/2} ac 0.5
 vsn2 sn2 0 dc {vdd/2} ac 0.5 180
 rsp2 sp2 ip2 50
 rsn2 sn2 in2 50
-xr1p2 ip2 xn2 0 sky130_fd_pr__res_high_po W=1.41 L=33.5
-xr1n2 in2 xp2 0 sky130_fd_pr__res_high_po W=1.41 L=33.5
-xr2p2 eop2 xn2 0 sky130_fd_pr__res_high_po W=1.41 L=33.5
-xr2n2 eon2 xp2 0 sky130_fd_pr__res_high_po W=1.41 L=33.5
-xc1_2 xp2 xn2 sky130_fd_pr__cap_mim_m3_1 W=72.02 L=72.02
-xccp2 mp2 op2 sky130_fd_pr__cap_mim_m3_1 W=219.95 L=219.95
-xccn2 mn2 on2 sky130_fd_pr__cap_mim_m3_1 W=219.95 L=219.95
+xr1p2 ip2 xn2 0 sky130_fd_pr__res_high_po w=2.85 l=69
+xr1n2 in2 xp2 0 sky130_fd_pr__res_high_po w=2.85 l=69
+xr2p2 eop2 xn2 0 sky130_fd_pr__res_high_po w=2.85 l=69
+xr2n2 eon2 xp2 0 sky130_fd_pr__res_high_po w=2.85 l=69
+xc1_2 xp2 xn2 vdd 0 tc1_3 tc1_2 tc1_1 tc1_0 mongmrc_c1bank2
+xccp2 mp2 op2 vdd 0 tcc_2 tcc_1 tcc_0 mongmrc_ccbank2
+xccn2 mn2 on2 vdd 0 tcc_2 tcc_1 tcc_0 mongmrc_ccbank2
 vop2 op2 eop2 0
 von2 on2 eon2 0
 iinj2 eop2 eon2 dc 0 ac 0
-xrlp2 eop2 mid 0 sky130_fd_pr__res_high_po W=1.41 L=107.3
-xrln2 eon2 mid 0 sky130_fd_pr__res_high_po W=1.41 L=107.3
-xclp2 eop2 0 sky130_fd_pr__cap_mim_m3_1 W=31.58 L=31.58
-xcln2 eon2 0 sky130_fd_pr__cap_mim_m3_1 W=31.58 L=31.58
+* the macro's output load, 25 kohm and 2 pF per side
+xrlp2 eop2 mid 0 sky130_fd_pr__res_high_po w=1.41 l=107.3
+xrln2 eon2 mid 0 sky130_fd_pr__res_high_po w=1.41 l=107.3
+xclp2 eop2 0 sky130_fd_pr__cap_mim_m3_1 w=31.58 l=31.58
+xcln2 eon2 0 sky130_fd_pr__cap_mim_m3_1 w=31.58 l=31.58
 
 .control
-* INPUT DRIVE
-ac dec 40 10 100meg
+set pm_worst = 1000
+set a0_worst = 1000
 
-* OUTPUT CURRENT INJECTION
-alter @vsp1[acmag] = 0
-alter @vsn1[acmag] = 0
-alter @vsp2[acmag] = 0
-alter @vsn2[acmag] = 0
-alter @iinj1[acmag] = 1m
-alter @iinj2[acmag] = 1m
-ac dec 40 10 100meg
+* MILLER CODES: nominal first, then both ends
+foreach code 3 0 7
+  alterparam tcc = $code
+  reset
 
-* SOLVE vo = av*vx + zo*io, SECTION 1
-let vo_a = ac1.v(op1) - ac1.v(on1)
-let vx_a = ac1.v(xp1) - ac1.v(xn1)
-let io_a = ac1.i(von1) - ac1.i(vop1)
-let vin_a = ac1.v(sp1) - ac1.v(sn1)
-let vo_b = v(op1) - v(on1)
-let vx_b = v(xp1) - v(xn1)
-let io_b = i(von1) - i(vop1)
-let det = vx_a*io_b - vx_b*io_a
-let av = (vo_a*io_b - vo_b*io_a)/det
-let zo = (vx_a*vo_b - vx_b*vo_a)/det
-let avmag = mag(av)
-let margin = 180 + 180/pi*cph(av)
-let zomag = mag(zo)
-let filt = db(vo_a/vin_a)
-let filtrel = filt - filt[0]
-meas ac wu when avmag=1 fall=1 > /dev/null
-meas ac pm find margin when avmag=1 fall=1 > /dev/null
-meas ac zo1m find zomag at=1e6 > /dev/null
-meas ac f3db when filtrel=-3.0103 fall=last > /dev/null
-let wu_mhz = wu/1e6
-let f3db_mhz = f3db/1e6
-let a0 = db(avmag[0])
-echo "wu1_mhz = $&wu_mhz"
-echo "zo1_ohm = $&zo1m"
-echo "pm1_deg = $&pm"
-echo "f3db1_mhz = $&f3db_mhz"
-let wu1 = wu_mhz
-let zo1 = zo1m
-let pm1 = pm
+  * input drive
+  alter @vsp1[acmag] = 0.5
+  alter @vsn1[acmag] = 0.5
+  alter @vsp2[acmag] = 0.5
+  alter @vsn2[acmag] = 0.5
+  alter @iinj1[acmag] = 0
+  alter @iinj2[acmag] = 0
+  ac dec 40 10 100meg
+  set drive = $curplot
 
-* SOLVE vo = av*vx + zo*io, SECTION 2
-let vo_a = ac1.v(op2) - ac1.v(on2)
-let vx_a = ac1.v(xp2) - ac1.v(xn2)
-let io_a = ac1.i(von2) - ac1.i(vop2)
-let vin_a = ac1.v(sp2) - ac1.v(sn2)
-let vo_b = v(op2) - v(on2)
-let vx_b = v(xp2) - v(xn2)
-let io_b = i(von2) - i(vop2)
-let det = vx_a*io_b - vx_b*io_a
-let av = (vo_a*io_b - vo_b*io_a)/det
-let zo = (vx_a*vo_b - vx_b*vo_a)/det
-let avmag = mag(av)
-let margin = 180 + 180/pi*cph(av)
-let zomag = mag(zo)
-let filt = db(vo_a/vin_a)
-let filtrel = filt - filt[0]
-meas ac wu when avmag=1 fall=1 > /dev/null
-meas ac pm find margin when avmag=1 fall=1 > /dev/null
-meas ac zo1m find zomag at=1e6 > /dev/null
-meas ac f3db when filtrel=-3.0103 fall=last > /dev/null
-let wu_mhz = wu/1e6
-let f3db_mhz = f3db/1e6
-echo "wu2_mhz = $&wu_mhz"
-echo "zo2_ohm = $&zo1m"
-echo "pm2_deg = $&pm"
-echo "f3db2_mhz = $&f3db_mhz"
+  * output current injection
+  alter @vsp1[acmag] = 0
+  alter @vsn1[acmag] = 0
+  alter @vsp2[acmag] = 0
+  alter @vsn2[acmag] = 0
+  alter @iinj1[acmag] = 1m
+  alter @iinj2[acmag] = 1m
+  ac dec 40 10 100meg
 
-* WORST DC GAIN
-let a0_2 = db(avmag[0])
-if a0_2 lt a0
-  let a0 = a0_2
+  * solve vo = av*vx + zo*io in each section
+  foreach section 1 2
+    let vo_a = {$drive}.v(op$section) - {$drive}.v(on$section)
+    let vx_a = {$drive}.v(xp$section) - {$drive}.v(xn$section)
+    let io_a = {$drive}.i(von$section) - {$drive}.i(vop$section)
+    let vin_a = {$drive}.v(sp$section) - {$drive}.v(sn$section)
+    let vo_b = v(op$section) - v(on$section)
+    let vx_b = v(xp$section) - v(xn$section)
+    let io_b = i(von$section) - i(vop$section)
+    let det = vx_a*io_b - vx_b*io_a
+    let av = (vo_a*io_b - vo_b*io_a)/det
+    let zo = (vx_a*vo_b - vx_b*vo_a)/det
+    let avmag = mag(av)
+    let margin = 180 + 180/pi*cph(av)
+    meas ac pm find margin when avmag=1 fall=1 > /dev/null
+    if pm < $pm_worst
+      set pm_worst = "$&pm"
+    end
+    if $code = 3
+      let zomag = mag(zo)
+      let filt = db(vo_a/vin_a)
+      let filtrel = filt - filt[0]
+      meas ac wu when avmag=1 fall=1 > /dev/null
+      meas ac zo1m find zomag at=1e6 > /dev/null
+      meas ac f3db when filtrel=-3.0103 fall=last > /dev/null
+      let wu_mhz = wu/1e6
+      let f3db_mhz = f3db/1e6
+      let a0 = db(avmag[0])
+      if a0 < $a0_worst
+        set a0_worst = "$&a0"
+      end
+      echo "wu{$section}_mhz = $&wu_mhz"
+      echo "zo{$section}_ohm = $&zo1m"
+      echo "pm{$section}_deg = $&pm"
+      echo "f3db{$section}_mhz = $&f3db_mhz"
+    end
+  end
 end
-echo "a0_db = $&a0"
+
+* WORST MARGIN over both sections and Miller codes 0, 3 and 7
+echo "pm_deg = $pm_worst"
+echo "a0_db = $a0_worst"
 .endc
 .end

@@ -19,6 +19,7 @@ proc run_bench {name model} {
     }
     set kit [file join $env(PDK_ROOT) $env(PDK) libs.tech combined sky130.lib.spice]
     set text [string map [list $include ".lib $kit tt\n.param vdd = 1.8\n.include $model"] $text]
+    set text [string map [list "../build/" "$root/build/"] $text]
     set channel [open [file join $folder run.sp] w]
     puts $channel $text
     close $channel
@@ -48,6 +49,11 @@ test ota-margin {90 deg less atan(wu/p2) for the 50 MHz pole} -body {
     set expected [expr {90.0 - atan(2.0 / 50.0) * 180.0 / acos(-1.0)}]
     list [near [dict get $figures pm1_deg] $expected 1.0] [near [dict get $figures pm2_deg] $expected 1.0]
 } -result {1 1}
+
+test ota-margin-worst {the worst over sections and Miller codes is the same model margin} -body {
+    set expected [expr {90.0 - atan(2.0 / 50.0) * 180.0 / acos(-1.0)}]
+    near [dict get $figures pm_deg] $expected 1.0
+} -result 1
 
 test ota-gain {the DC gain of 1e5 reads 100 dB, not the gain above the first pole} -body {
     near [dict get $figures a0_db] 100.0 1.5

@@ -5,112 +5,124 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -200 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -200 -240 0 0 {name=p2 lab=vss}
-C {ipin.sym} -200 -280 0 0 {name=p3 lab=outp}
-C {ipin.sym} -200 -320 0 0 {name=p4 lab=outn}
-C {ipin.sym} -200 -360 0 0 {name=p5 lab=vcm}
-C {ipin.sym} -200 -400 0 0 {name=p6 lab=nbias}
-C {opin.sym} -200 -440 0 0 {name=p7 lab=cmo}
-T {OUTPUT AVERAGE} 140 -210 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 200 -310 0 0 {name=R1
+T {OUTPUT AVERAGE} -300 -820 0 0 0.40 0.40 {}
+T {ERROR AMPLIFIER} 260 -820 0 0 0.40 0.40 {}
+C {iopin.sym} -340 -700 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -340 0 0 1 {name=p2 lab=vss}
+C {ipin.sym} -340 -460 0 0 {name=p3 lab=outp}
+C {ipin.sym} -340 -520 0 0 {name=p4 lab=outn}
+C {ipin.sym} 660 -300 2 0 {name=p5 lab=vcm}
+C {ipin.sym} -340 -150 0 0 {name=p6 lab=nbias}
+C {opin.sym} 160 -440 2 0 {name=p7 lab=cmo}
+N -340 -700 660 -700 {lab=vdd}
+N -340 0 660 0 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -200 -400 0 0 {name=R1
 W=0.69
 L=424
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 200 -340 0 0 {name=l1 lab=outp}
-C {lab_pin.sym} 200 -280 0 0 {name=l2 lab=avg}
-C {lab_pin.sym} 180 -310 0 0 {name=l3 lab=vss}
-T {200k sense, loads the output 2 to 4%} 140 -265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 -310 0 0 {name=R2
+T {200k sense, loads the output 2 to 4%} -320 -600 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} -80 -400 0 0 {name=R2
 W=0.69
 L=424
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 520 -340 0 0 {name=l4 lab=outn}
-C {lab_pin.sym} 520 -280 0 0 {name=l5 lab=avg}
-C {lab_pin.sym} 500 -310 0 0 {name=l6 lab=vss}
-T {200k sense} 460 -265 0 0 0.2 0.2 {}
-T {ERROR AMPLIFIER} 140 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -640 0 0 {name=M1
+T {200k sense} -60 -440 0 0 0.20 0.20 {}
+N -340 -460 -200 -460 {lab=outp}
+N -200 -460 -200 -430 {lab=outp}
+N -340 -520 -80 -520 {lab=outn}
+N -80 -520 -80 -430 {lab=outn}
+N -200 -370 -200 -340 {lab=avg}
+N -80 -370 -80 -340 {lab=avg}
+N -200 -340 240 -340 {lab=avg}
+N 240 -340 240 -300 {lab=avg}
+N 240 -300 280 -300 {lab=avg}
+C {lab_pin.sym} -220 -400 0 0 {name=l1 lab=vss}
+C {lab_pin.sym} -100 -400 0 0 {name=l2 lab=vss}
+C {lab_wire.sym} 60 -340 0 0 {name=l3 sig_type=std_logic lab=avg}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=M1
 L=1
 W=20
 nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 220 -670 0 1 {name=l7 lab=cmo}
-C {lab_pin.sym} 180 -640 0 0 {name=l8 lab=avg}
-C {lab_pin.sym} 220 -610 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} 220 -640 0 1 {name=l10 lab=vss}
-T {lvt for headroom at vcm 0.81 V} 140 -595 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 -640 0 0 {name=M2
+T {lvt for headroom at vcm 0.81 V} 100 -260 0 1 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -300 0 1 {name=M2
 L=1
 W=20
 nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 540 -670 0 1 {name=l11 lab=cmx}
-C {lab_pin.sym} 500 -640 0 0 {name=l12 lab=vcm}
-C {lab_pin.sym} 540 -610 0 1 {name=l13 lab=tail}
-C {lab_pin.sym} 540 -640 0 1 {name=l14 lab=vss}
-T {matches M1} 460 -595 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -640 0 0 {name=M3
+T {matches M1} 540 -260 0 0 0.20 0.20 {}
+N 520 -300 660 -300 {lab=vcm}
+N 320 -270 320 -230 {lab=tail}
+N 480 -270 480 -230 {lab=tail}
+N 320 -230 480 -230 {lab=tail}
+C {lab_pin.sym} 320 -300 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} 480 -300 0 0 {name=l5 lab=vss}
+C {lab_wire.sym} 440 -230 0 0 {name=l6 sig_type=std_logic lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -150 0 0 {name=M3
 L=1
 W=40
 nf=4
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 860 -670 0 1 {name=l15 lab=tail}
-C {lab_pin.sym} 820 -640 0 0 {name=l16 lab=nbias}
-C {lab_pin.sym} 860 -610 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 860 -640 0 1 {name=l18 lab=vss}
-T {2 x ib1 = 20 uA} 780 -595 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -640 0 0 {name=M4
+T {2 x ib1 = 20 uA} 440 -120 0 0 0.20 0.20 {}
+N 400 -230 400 -180 {lab=tail}
+N 400 -120 400 0 {lab=vss}
+N -340 -150 360 -150 {lab=nbias}
+C {lab_pin.sym} 400 -150 0 1 {name=l7 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -500 0 0 {name=M4
 L=1
 W=20
 nf=2
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1500 -610 0 1 {name=l21 lab=cmo}
-C {lab_pin.sym} 1460 -640 0 0 {name=l22 lab=cmo}
-C {lab_pin.sym} 1500 -670 0 1 {name=l23 lab=src1}
-C {lab_pin.sym} 1500 -640 0 1 {name=l24 lab=vdd}
-T {1/8 of a stage-1 load} 1420 -595 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 -640 0 0 {name=R3
+T {1/8 of a stage-1 load} 100 -560 0 1 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 320 -600 0 0 {name=R3
 W=1.41
 L=113.6
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1800 -670 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 1800 -610 0 0 {name=l26 lab=src1}
-C {lab_pin.sym} 1780 -640 0 0 {name=l27 lab=vss}
-T {8 x load degeneration} 1740 -595 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -860 0 0 {name=M5
+T {8 x load degeneration} 100 -620 0 1 0.20 0.20 {}
+N 320 -630 320 -700 {lab=vdd}
+N 320 -570 320 -530 {lab=src1}
+N 320 -470 320 -330 {lab=cmo}
+N 280 -500 260 -500 {lab=cmo}
+N 260 -500 260 -440 {lab=cmo}
+N 160 -440 320 -440 {lab=cmo}
+C {lab_pin.sym} 300 -600 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 320 -500 0 1 {name=l9 lab=vdd}
+C {lab_wire.sym} 320 -550 0 1 {name=l10 sig_type=std_logic lab=src1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -500 0 1 {name=M5
 L=1
 W=20
 nf=2
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 220 -830 0 1 {name=l28 lab=cmx}
-C {lab_pin.sym} 180 -860 0 0 {name=l29 lab=cmx}
-C {lab_pin.sym} 220 -890 0 1 {name=l30 lab=src2}
-C {lab_pin.sym} 220 -860 0 1 {name=l31 lab=vdd}
-T {matches M4} 140 -815 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 -860 0 0 {name=R4
+T {matches M4} 540 -560 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 480 -600 0 0 {name=R4
 W=1.41
 L=113.6
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 520 -890 0 0 {name=l32 lab=vdd}
-C {lab_pin.sym} 520 -830 0 0 {name=l33 lab=src2}
-C {lab_pin.sym} 500 -860 0 0 {name=l34 lab=vss}
-T {matches R3} 460 -815 0 0 0.2 0.2 {}
+T {matches R3} 540 -620 0 0 0.20 0.20 {}
+N 480 -630 480 -700 {lab=vdd}
+N 480 -570 480 -530 {lab=src2}
+N 480 -470 480 -330 {lab=cmx}
+N 520 -500 540 -500 {lab=cmx}
+N 540 -500 540 -440 {lab=cmx}
+N 540 -440 480 -440 {lab=cmx}
+C {lab_pin.sym} 460 -600 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 480 -500 0 0 {name=l12 lab=vdd}
+C {lab_wire.sym} 480 -550 0 0 {name=l13 sig_type=std_logic lab=src2}
+C {lab_wire.sym} 480 -400 0 0 {name=l14 sig_type=std_logic lab=cmx}

@@ -7,7 +7,7 @@ CORNER ?= tt
 
 .PHONY: all netlists ac bench test tests signoff pending readme crossings linearity clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -36,13 +36,36 @@ pending:
 	@echo "== signoff/pending: open items"
 	@cat signoff/pending
 
-# The README's test command: the measurement tests, then the whole signoff at
-# every corner, then the list of what is still open. The signoff verdict
-# decides the exit status, and the pending list is printed either way.
-test: netlists
+# The README's test command: the measurement tests, the drawn op-amp's own
+# signoff, the whole filter's signoff at every corner, then the list of what
+# is still open. Either verdict can fail the run, and the pending list is
+# printed either way.
+OTA_CONFIG := signoff/mongmrc_ota.toml
+
+test: netlists layout
 	tclsh tests/run.tcl
-	status=0; signoff run $(CONFIG) || status=$$?; \
+	status=0; signoff run $(OTA_CONFIG) || status=$$?; \
+	    signoff run $(CONFIG) || status=$$?; \
 	    echo "== signoff/pending: open items"; cat signoff/pending; exit $$status
+
+# LAYOUT
+# Magic gets no terminal input, so a script that stops on a Tcl error exits without a GDS instead of waiting at the prompt.
+.PHONY: layout layout-png
+PYTHON_EXE ?= python3
+
+layout: build/layout/mongmrc_ota.gds
+
+build/layout/mongmrc_ota.gds: layout/mongmrc_ota.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/mongmrc_ota.tcl < /dev/null > mongmrc_ota.log 2>&1
+	@test -s $@ || { grep -i -m 5 error build/layout/mongmrc_ota.log; echo "Magic wrote no $@ (see build/layout/mongmrc_ota.log)"; exit 1; }
+
+layout-png: doc/mongmrc_ota_layout.png
+
+doc/mongmrc_ota_layout.png: build/layout/mongmrc_ota.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # RUNS OUTSIDE CI
 # Six more corners, every corner bench, one corner at a time per bench since
@@ -72,9 +95,26 @@ linearity: netlists
 	  echo "Written by \`make linearity\` from a schematic run at tt, trimmed: compression of a 0.8 Vppd tone against 0.08 Vppd, its HD3, and the compression of smaller tones at 700 kHz. A failed run is recorded as it failed."; \
 	  echo; echo '```'; grep -E "^linearity " build/extra/linearity.txt || echo "linearity tt: no result"; echo '```'; } > doc/linearity.md
 
+# The op-amp sheet for the README. xschem writes SVG in batch and Debian's
+# librsvg2-bin turns it into a PNG.
+.PHONY: schematic-png
+schematic-png: doc/mongmrc_ota_sheet.png
+
+doc/mongmrc_ota_sheet.png: xschem/mongmrc_ota.sch xschem/mongmrc_cmfb.sch xschem/mongmrc_cmfb.sym
+	command -v rsvg-convert >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq librsvg2-bin; }
+	@mkdir -p build/plots "$(HOME)/.xschem"
+	cd xschem && xschem -q -x --rcfile xschemrc --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	    --svg --plotfile ../build/plots/mongmrc_ota.svg mongmrc_ota.sch > ../build/plots/mongmrc_ota_svg.log 2>&1
+	rsvg-convert -w 1800 -b white build/plots/mongmrc_ota.svg -o $@
+
 # After a whole run: the README's results table from that run's report.
 readme:
 	tclsh tcl/readme_table.tcl
+
+# After a whole run: doc/trim_table.md from that run's trim rows.
+.PHONY: trim-table
+trim-table:
+	tclsh tcl/trim_table.tcl
 
 clean:
 	rm -rf build

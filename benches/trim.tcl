@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] .. tcl mongmrc.tcl]
 
 mongmrc::main {
-    lassign [mongmrc::trim] picked nominal
+    lassign [mongmrc::trim] picked nominal table
+    set reach [mongmrc::reach $table]
 
     mongmrc::figure f3db_mhz [expr {[dict get $picked f3db_hz] / 1e6}]
     mongmrc::figure peaking_db [dict get $picked peaking_db]
@@ -10,4 +11,6 @@ mongmrc::main {
     mongmrc::figure code_c1 [dict get $picked tc1]
     mongmrc::figure code_cc [dict get $picked tcc]
     mongmrc::figure f3db_untrimmed_mhz [expr {[dict get $nominal f3db_hz] / 1e6}]
+    mongmrc::figure f3db_lowest_mhz [expr {[dict get $reach lowest_hz] / 1e6}]
+    mongmrc::figure f3db_highest_mhz [expr {[dict get $reach highest_hz] / 1e6}]
 }

@@ -152,6 +152,38 @@ test pick-garbled {a row without its corner fails} -body {
     mongmrc::pick_codes [list [dict create tc1 7 tcc 3 peaking_db 0 gain_700k_db -0.2]]
 } -returnCodes error -result {trim row without f3db_hz}
 
+# TRIM REACH
+
+test reach-ends {lowest and highest well-shaped corner, in both orders} -body {
+    set rows [list [row 0 7 0.83e6 -0.30] [row 1 0 1.78e6 -0.20] [row 7 3 1.34e6 -0.24 0.29]]
+    set forward [mongmrc::reach $rows]
+    set backward [mongmrc::reach [lreverse $rows]]
+    list [dict get $forward lowest_hz] [dict get $forward highest_hz] \
+        [dict get $backward lowest_hz] [dict get $backward highest_hz]
+} -result {0.83e6 1.78e6 0.83e6 1.78e6}
+
+test reach-shape {a drooping or peaking pair does not count} -body {
+    set rows [list [row 9 3 1.0e6 -0.24] [row 0 7 0.5e6 -2.3] [row 15 0 1.9e6 0.2 0.8]]
+    set reach [mongmrc::reach $rows]
+    list [dict get $reach lowest_hz] [dict get $reach highest_hz]
+} -result {1.0e6 1.0e6}
+
+test reach-no-shape {a table with no well-shaped pair fails} -body {
+    mongmrc::reach [list [row 0 7 0.5e6 -2.3] [row 15 0 1.9e6 0.2 0.8]]
+} -returnCodes error -result {no code pair has a Butterworth shape}
+
+test reach-empty {an empty table fails} -body {
+    mongmrc::reach {}
+} -returnCodes error -result {empty trim table}
+
+test reach-missing {a row without its corner fails} -body {
+    mongmrc::reach [list [row 7 3 1.0e6 -0.24] [dict create tc1 8 tcc 3]]
+} -returnCodes error -result {trim row without f3db_hz}
+
+test reach-garbled {a corner that is not a number fails} -body {
+    mongmrc::reach [list [row 7 3 1.0e6 -0.24] [row 8 3 abc -0.24]]
+} -returnCodes error -match glob -result {trim row with a corner of abc}
+
 # TONES
 
 proc sampled {step stop components} {

@@ -169,28 +169,40 @@ proc mongmrc::response {freqs gains} {
 
 # TRIM SEARCH
 
+# A Butterworth shape: gain at 700 kHz within 0.25 dB of -0.24 dB and
+# peaking under 0.3 dB.
+proc mongmrc::shape_error {row} {
+    foreach key {tc1 tcc f3db_hz peaking_db gain_700k_db} {
+        if {![dict exists $row $key]} {
+            error "trim row without $key"
+        }
+    }
+    set f [dict get $row f3db_hz]
+    if {![string is double -strict $f] || $f <= 0} {
+        error "trim row with a corner of $f"
+    }
+    set ideal_700k [expr {-10.0 * log10(1.0 + pow(0.7, 8))}]
+    return [expr {abs([dict get $row gain_700k_db] - $ideal_700k)}]
+}
+
+proc mongmrc::good_shape {row} {
+    expr {[shape_error $row] <= 0.25 && [dict get $row peaking_db] <= 0.3}
+}
+
 # Picks the code pair whose corner lies nearest 1 MHz among those with a
-# Butterworth shape (gain at 700 kHz within 0.25 dB of -0.24 dB, peaking under
-# 0.3 dB). Without such a pair the shape error counts as well.
+# Butterworth shape. Without such a pair the shape error counts as well.
 proc mongmrc::pick_codes {table} {
     variable corner_hz
     if {[llength $table] == 0} {
         error "empty trim table"
     }
-    set ideal_700k [expr {-10.0 * log10(1.0 + pow(0.7, 8))}]
     set best ""
     set best_cost ""
     foreach shaped {1 0} {
         foreach row $table {
-            foreach key {tc1 tcc f3db_hz peaking_db gain_700k_db} {
-                if {![dict exists $row $key]} {
-                    error "trim row without $key"
-                }
-            }
+            set shape_error [shape_error $row]
             set corner_error [expr {abs([dict get $row f3db_hz] / $corner_hz - 1.0)}]
-            set shape_error [expr {abs([dict get $row gain_700k_db] - $ideal_700k)}]
-            set good [expr {$shape_error <= 0.25 && [dict get $row peaking_db] <= 0.3}]
-            if {$shaped && !$good} continue
+            if {$shaped && ![good_shape $row]} continue
             set cost [expr {$shaped ? $corner_error : $corner_error + 0.1 * $shape_error}]
             if {$best eq "" || $cost < $best_cost} {
                 set best $row
@@ -200,6 +212,27 @@ proc mongmrc::pick_codes {table} {
         if {$best ne ""} break
     }
     return $best
+}
+
+# Lowest and highest corner that the trim can reach, over the code pairs with
+# a Butterworth shape. A pair with the corner in place but the passband
+# drooping by decibels is no use to the trim, so it does not count.
+proc mongmrc::reach {table} {
+    if {[llength $table] == 0} {
+        error "empty trim table"
+    }
+    set lowest ""
+    set highest ""
+    foreach row $table {
+        if {![good_shape $row]} continue
+        set f [dict get $row f3db_hz]
+        if {$lowest eq "" || $f < $lowest} {set lowest $f}
+        if {$highest eq "" || $f > $highest} {set highest $f}
+    }
+    if {$lowest eq ""} {
+        error "no code pair has a Butterworth shape"
+    }
+    return [dict create lowest_hz $lowest highest_hz $highest]
 }
 
 proc mongmrc::code_sources {tc1 tcc} {
@@ -258,7 +291,8 @@ proc mongmrc::sweep_codes {name pairs} {
     return $table
 }
 
-# Every code pair, then the pick. Returns the picked row and the nominal one.
+# Every code pair, then the pick. Returns the picked row, the nominal one and
+# the whole table.
 proc mongmrc::trim {} {
     variable nominal
     set pairs {}
@@ -279,9 +313,12 @@ proc mongmrc::trim {} {
             set nominal_row $row
         }
     }
+    if {$nominal_row eq ""} {
+        error "trim table lacks the nominal codes"
+    }
     set picked [pick_codes $table]
     note "picked tc1 [dict get $picked tc1] tcc [dict get $picked tcc]"
-    return [list $picked $nominal_row]
+    return [list $picked $nominal_row $table]
 }
 
 # TONES
@@ -519,4 +556,72 @@ proc mongmrc::falls {times values start level} {
         set va $v
     }
     error "waveform never falls through $level"
+}
+
+# LOOP GAIN BY DOUBLE INJECTION
+
+# Loop gain at a break from a voltage and a current injection there
+# (Middlebrook), T = (Tv*Ti - 1)/(Tv + Ti + 2), which holds whatever the
+# impedances on either side. Each argument and the result are rows of
+# frequency, real part and imaginary part on the same frequencies.
+proc mongmrc::double_injection {voltage current} {
+    if {[llength $voltage] < 2 || [llength $voltage] != [llength $current]} {
+        error "the two injections need the same number of points"
+    }
+    set rows {}
+    foreach v $voltage i $current {
+        if {[llength $v] != 3 || [llength $i] != 3} {
+            error "injection rows need frequency, real and imaginary parts"
+        }
+        lassign $v f vr vi
+        lassign $i fi ir ii
+        if {abs($f - $fi) > 1e-6 * abs($f)} {
+            error "the two injections use different frequencies ($f and $fi)"
+        }
+        set nr [expr {$vr * $ir - $vi * $ii - 1.0}]
+        set ni [expr {$vr * $ii + $vi * $ir}]
+        set dr [expr {$vr + $ir + 2.0}]
+        set di [expr {$vi + $ii}]
+        set size [expr {$dr * $dr + $di * $di}]
+        if {$size == 0.0} {
+            error "double injection is singular at $f Hz"
+        }
+        lappend rows [list $f [expr {($nr * $dr + $ni * $di) / $size}] [expr {($ni * $dr - $nr * $di) / $size}]]
+    }
+    return $rows
+}
+
+# Phase margin of a loop gain given as rows of frequency, real and imaginary
+# part. A loop gain whose phase rises more than 45 deg above its start before
+# the unity crossing has a right-half-plane pole, because the break leaves a
+# loop closed, and it is refused as the margin read from it means nothing.
+proc mongmrc::loop_margin {rows} {
+    set freqs {}
+    set reals {}
+    set imags {}
+    foreach row $rows {
+        lassign $row f re im
+        lappend freqs $f
+        lappend reals $re
+        lappend imags $im
+    }
+    set reading [phase_margin $freqs $reals $imags]
+    set pi [expr {acos(-1.0)}]
+    set start ""
+    set previous ""
+    foreach f $freqs re $reals im $imags {
+        if {$f > [dict get $reading unity_hz]} break
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$previous ne ""} {
+            while {$phase - $previous > 180.0} {set phase [expr {$phase - 360.0}]}
+            while {$phase - $previous < -180.0} {set phase [expr {$phase + 360.0}]}
+        } else {
+            set start $phase
+        }
+        if {$phase - $start > 45.0} {
+            error "loop gain phase rises to [format %.1f $phase] deg at [format %.3g $f] Hz, a right-half-plane pole"
+        }
+        set previous $phase
+    }
+    return $reading
 }

@@ -10,7 +10,7 @@ proc opamp_noise {name c1 cc load} {
         "iib1 vdd ib1 10u" "iib2 vdd ib2 [dict get {section1 16u section2 15u} $name]" \
         "vpd pd 0 0" "vclamp clamp 0 0" \
         "vn xpn xp dc 0 ac 1" \
-        "xota vdd 0 xpn xn outp outn mp mn vcm ib1 ib2 pd clamp cm cm mongmrc_ota" \
+        "xota vdd 0 xpn xn outp outn mp mn vcm ib1 ib2 pd clamp outp outn mongmrc_ota" \
         "r1p vcm xn 8k noisy=0" "r1n vcm xp 8k noisy=0" \
         "r2p outp xn 8k noisy=0" "r2n outn xp 8k noisy=0" \
         "c1 xp xn $c1" "ccp mp outp $cc" "ccn mn outn $cc" \

@@ -59,47 +59,46 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 T {matches M1} 540 -260 0 0 0.20 0.20 {}
 N 520 -300 660 -300 {lab=vcm}
-N 320 -270 320 -230 {lab=tailp}
-N 480 -270 480 -230 {lab=tailn}
-N 320 -230 400 -230 {lab=tailp}
+N 320 -270 320 -180 {lab=tailp}
+N 480 -270 480 -180 {lab=tailn}
 C {lab_pin.sym} 320 -300 0 1 {name=l4 lab=vss}
 C {lab_pin.sym} 480 -300 0 0 {name=l5 lab=vss}
-C {lab_wire.sym} 360 -230 0 0 {name=l6 sig_type=std_logic lab=tailp}
-C {lab_pin.sym} 480 -230 0 1 {name=l15 lab=tailn}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -150 0 0 {name=M3
-L=1
-W=20
-nf=2
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-T {1 x ib1 = 10 uA per side} 440 -120 0 0 0.20 0.20 {}
-N 400 -230 400 -180 {lab=tailp}
-N 400 -120 400 0 {lab=vss}
-N -340 -150 360 -150 {lab=nbias}
-C {lab_pin.sym} 400 -150 0 1 {name=l7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -150 0 0 {name=M6
-L=1
-W=20
-nf=2
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-T {matches M3} 640 -120 0 0 0.20 0.20 {}
-C {lab_pin.sym} 600 -180 0 1 {name=l16 lab=tailn}
-C {lab_pin.sym} 560 -150 0 0 {name=l17 lab=nbias}
-C {lab_pin.sym} 600 -150 0 1 {name=l18 lab=vss}
-N 600 -120 600 0 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=R5
+C {lab_wire.sym} 320 -250 0 0 {name=l6 sig_type=std_logic lab=tailp}
+C {lab_wire.sym} 480 -250 0 1 {name=l15 sig_type=std_logic lab=tailn}
+C {sky130_fd_pr/res_high_po.sym} 400 -225 3 0 {name=R5
 W=1.41
 L=96
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {22k degeneration: CMFB gm 2.5 times lower, common-mode crossing below the cmo pole} 220 -60 0 0 0.20 0.20 {}
-C {lab_pin.sym} 200 -130 0 0 {name=l19 lab=tailp}
-C {lab_pin.sym} 200 -70 0 0 {name=l20 lab=tailn}
-C {lab_pin.sym} 180 -100 0 0 {name=l21 lab=vss}
+T {22k degeneration, CMFB gm 2.5 times lower,
+common-mode crossing below the cmo pole} 540 -215 0 0 0.20 0.20 {}
+N 320 -225 370 -225 {lab=tailp}
+N 430 -225 480 -225 {lab=tailn}
+C {lab_pin.sym} 400 -205 0 0 {name=l16 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=M3
+L=1
+W=20
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+T {1 x ib1 = 10 uA per side} 100 -110 0 1 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -150 0 1 {name=M6
+L=1
+W=20
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+T {matches M3} 540 -110 0 0 0.20 0.20 {}
+N 320 -120 320 0 {lab=vss}
+N 480 -120 480 0 {lab=vss}
+N -340 -150 280 -150 {lab=nbias}
+C {lab_pin.sym} 520 -150 0 1 {name=l17 lab=nbias}
+C {lab_pin.sym} 320 -150 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 480 -150 0 0 {name=l18 lab=vss}
+
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -500 0 0 {name=M4
 L=1
 W=20

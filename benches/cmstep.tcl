@@ -21,7 +21,14 @@ set stop 70e-6
 set final_window 2e-6
 
 mongmrc::main {
-    lassign [mongmrc::trim] picked
+    # The Miller code alone is searched, at the nominal C1 code, since a
+    # common-mode step does not depend on the passband shape and a full
+    # 128-pair search here would cost a sixth of the signoff run.
+    set pairs {}
+    for {set code 0} {$code < 8} {incr code} {
+        lappend pairs [list [dict get $mongmrc::nominal tc1] $code]
+    }
+    set picked [mongmrc::pick_codes [mongmrc::sweep_codes miller $pairs]]
     set tc1 [dict get $picked tc1]
     set tcc [dict get $picked tcc]
     mongmrc::note "cmstep at tc1 $tc1 tcc $tcc"

@@ -1,4 +1,7 @@
 * mongmrc output offset, stage common modes, inputs at vcm
+* The stage-1 outputs are read at mp and mn, behind the nulling resistors,
+* which carry no DC current. Device currents are not read, because the
+* op-amp is simulated from its extracted layout.
 .include ../build/xschem/mongmrc_ota.spice
 .include ../build/xschem/mongmrc_c1bank1.spice
 .include ../build/xschem/mongmrc_c1bank2.spice
@@ -20,16 +23,12 @@ op
 let vos_mv = (v(outp) - v(outn)) * 1000
 let out1_cm_v = (v(xdut.midp) + v(xdut.midn)) / 2
 let out2_cm_v = (v(outp) + v(outn)) / 2
-let stage1_cm1_v = (v(xdut.xbq1.xota.gp) + v(xdut.xbq1.xota.gn)) / 2
-let stage1_cm2_v = (v(xdut.xbq2.xota.gp) + v(xdut.xbq2.xota.gn)) / 2
-let stage1_diff1_mv = (v(xdut.xbq1.xota.gp) - v(xdut.xbq1.xota.gn)) * 1000
-let stage1_diff2_mv = (v(xdut.xbq2.xota.gp) - v(xdut.xbq2.xota.gn)) * 1000
-let stage2_p1_ua = @m.xdut.xbq1.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
-let stage2_n1_ua = @m.xdut.xbq1.xota.xm9.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
-let stage2_p2_ua = @m.xdut.xbq2.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
-let stage2_n2_ua = @m.xdut.xbq2.xota.xm9.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+let stage1_cm1_v = (v(xdut.xbq1.mp) + v(xdut.xbq1.mn)) / 2
+let stage1_cm2_v = (v(xdut.xbq2.mp) + v(xdut.xbq2.mn)) / 2
+let stage1_diff1_mv = (v(xdut.xbq1.mp) - v(xdut.xbq1.mn)) * 1000
+let stage1_diff2_mv = (v(xdut.xbq2.mp) - v(xdut.xbq2.mn)) * 1000
 let supply_ma = -i(vsup) * 1000
 print vos_mv out1_cm_v out2_cm_v stage1_cm1_v stage1_cm2_v stage1_diff1_mv stage1_diff2_mv
-print stage2_p1_ua stage2_n1_ua stage2_p2_ua stage2_n2_ua supply_ma
+print supply_ma
 .endc
 .end

@@ -12,7 +12,7 @@ mongmrc is a hard-macro channel filter for the zero-IF receiver of a short-range
  vcm --------> both CMFB loops (gates only)
 ```
 
-This is the first cut on transistors. Every analog block is a schematic, and no block is drawn yet.
+The op-amp with its CMFB is drawn in Magic and every filter bench simulates it from its extracted layout. The banks and the bias block are still schematics with estimated wire loads.
 
 ## Results
 
@@ -47,7 +47,7 @@ Every figure below comes from one whole signoff run (`make test`) at all five co
 
 Each section is an inverting Active-Gm-RC biquad with R1 = R2 = 8 kohm (res_high_po), C1 floating between the op-amp inputs and the Miller capacitors of the op-amp as the second integrating element. The op-amp's output resistance into R2 and the next stage is part of the design, so the sections are sized from the in-circuit relations, with k = 1 + Zo*sum(G) and the right-half-plane zero of R2 at gm2*R*wu.
 
-The op-amp is a two-stage Miller amplifier. The sizing figures in this paragraph come from block runs of the op-amp at tt on the schematic. Its nfet_01v8_lvt input pair (44/3) runs at gm/Id near 9.5 with gm1 = 0.73 mS on a 151 uA tail, so that stage 1 can steer the Miller current high in the band. The pfet_01v8_lvt loads (160/1 with 3.3 kohm source degeneration, Gm near 0.32*gm1) take their gates from the CMFB, which senses the outputs through two 200 kohm resistors, so one common-mode loop runs through both stages. Stage 2 is a pfet_01v8_lvt common source (160/1) on nfet_01v8 mirror sinks of 160 uA per side in section 1 and 150 uA in section 2, behind a pfet_01v8 power-down header. A res_high_po nulling resistor sits between each stage-1 output and its Miller bank.
+The op-amp is a two-stage Miller amplifier. The sizing figures in this paragraph come from block runs of the op-amp at tt on the schematic. Its nfet_01v8_lvt input pair (44/3) runs at gm/Id near 9.5 with gm1 = 0.73 mS on a 151 uA tail, so that stage 1 can steer the Miller current high in the band. The pfet_01v8_lvt loads (160/1 with 3.3 kohm source degeneration, Gm near 0.32*gm1) take their gates from the CMFB, which senses the outputs through two 200 kohm resistors, so one common-mode loop runs through both stages. The sense inputs are ports of their own (sensep, sensen), which the section joins to the outputs, so that a bench can break the whole common-mode loop at the op-amp outputs. The CMFB pair has a split tail with 22 kohm between its sources, which lowers its transconductance about 2.5 times and puts the common-mode crossing well below the pole of the CMFB diode node that drives the load gates. Stage 2 is a pfet_01v8_lvt common source (160/1) on nfet_01v8 mirror sinks of 160 uA per side in section 1 and 150 uA in section 2, behind a pfet_01v8 power-down header. A res_high_po nulling resistor sits between each stage-1 output and its Miller bank.
 
 The C1 banks are a fixed part plus four binary MIM units behind transmission gates, and the Miller banks a fixed part plus three binary units switched on the stage-1 side. The Miller bank sets the corner and the C1 bank the shape. In the signoff run under Results (schematic), the corner at nominal codes (tc1 = 7, tcc = 3) is 0.997 MHz at tt, the untrimmed corner moves from 0.745 to 1.342 MHz over the five corners, and trim brings every corner within 2.3%.
 
@@ -79,8 +79,8 @@ The specification's HD3 row holds at 100 kHz. The 700 kHz row (swing_700k, at mo
 
 | Cell | Source | Contents |
 |---|---|---|
-| mongmrc_ota | xschem/mongmrc_ota.sch | two-stage Miller op-amp with nulling resistors, clamp switches and power-down switches |
-| mongmrc_cmfb | xschem/mongmrc_cmfb.sch | resistive common-mode sense and error amplifier on the stage-1 loads |
+| mongmrc_ota | xschem/mongmrc_ota.sch, layout/mongmrc_ota.tcl | two-stage Miller op-amp with nulling resistors, clamp switches and power-down switches, drawn with its CMFB |
+| mongmrc_cmfb | xschem/mongmrc_cmfb.sch | resistive common-mode sense and degenerated error amplifier on the stage-1 loads |
 | mongmrc_c1bank1, mongmrc_c1bank2 | xschem | fixed plus 4-bit MIM bank with transmission gates, floating between the op-amp inputs |
 | mongmrc_ccbank1, mongmrc_ccbank2 | xschem | fixed plus 3-bit Miller bank, switched on the stage-1 side |
 | mongmrc_bias | xschem/mongmrc_bias.sch | reference mirror, per-section currents, power-down switches, clamp one-shot and replica |
@@ -102,18 +102,19 @@ Every bench drives the filter through 50 ohm per side with real edges, feeds vcm
 | wake | pd released at tc1 = 15 and tcc = 7 with the input common mode 0.1 V high | t_wake_us, clamp_us |
 | pd | pd raised during a 0.8 Vppd tone, vdd current averaged 20 to 50 us later | ipd_ua |
 | power | no signal | power_mw |
-| loop | the op-amp's own gain in the closed sections at every Miller code, the CMFB loop broken at its output, operating points | pm_dm_deg, pm_cm_deg, wu1_mhz, wu2_mhz |
+| loop | the op-amp's own gain in the closed sections at every Miller code, the whole common-mode loop by double injection between the stage-2 drains and the join of sense, R2 and the next stage at Miller codes 0 and 7, the inner loop through R2 and the tail with the sense held, operating points | pm_dm_deg, pm_cm_deg, cm_inner, wu1_mhz, wu2_mhz |
+| cmstep | trimmed and active, the input common mode steps by 0.1 V and back, then vcm by 50 mV | t_cm_us, cm_excursion_mv |
 | offset | operating point, 30 mismatch samples | vos_mv, stage common modes and stage-2 currents |
-| ota | the op-amp alone in each section's loop | wu, Zo, margin and DC gain per section |
+| ota | the op-amp alone in each section's network and load with the real banks at Miller codes 0, 3 and 7 (also the bench of signoff/mongmrc_ota.toml) | pm_deg, wu, Zo and margin per section at code 3, a0_db |
 | bias | the bias block alone through a power-down release | currents, clamp_us, tbias_us |
 
 ## Running
 
-The project needs ngspice, xschem, Tcl 8.6 with tcltest, GNU make and `signoff`, the project's sign-off command, with the SKY130 kit under PDK_ROOT. `make` netlists every schematic into build/xschem.
+The project needs ngspice, xschem, Magic, netgen, KLayout, Tcl 8.6 with tcltest, GNU make and `signoff`, the project's sign-off command, with the SKY130 kit under PDK_ROOT. `make` netlists every schematic into build/xschem and draws the op-amp into build/layout.
 
 ```
 make ac      # the filter's main bench: AC at nominal codes, typical corner
-make test    # measurement tests, the whole signoff at all five corners, then the pending list
+make test    # measurement tests, the op-amp's and the filter's signoff at all five corners, then the pending list
 ```
 
 `make bench BENCH=trim CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs what it needs and calls `make test`.
@@ -124,6 +125,8 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. Until then the
 
 - doc/design_review.rst: the review findings DR1 to DR9 and later cases, each with its test and current result.
 - doc/failures.md: design failures met on the way, with cause and fix.
+- doc/trim_table.md: the trim codes and reach per corner, written by `make trim-table` from the last whole run.
 - doc/linearity.md and doc/crossings.md: records of the runs that CI leaves out (`make linearity`, `make crossings`), as they were run.
+- doc/mongmrc_ota_sheet.png and doc/mongmrc_ota_layout.png: the op-amp sheet and its layout, drawn by `make schematic-png` and `make layout-png`.
 
 `make crossings` runs every corner bench at six more crossings (extra/mongmrc_extra.toml): fast and hot at 1.62 V, slow and cold at 1.98 V, slow and cold at 1.62 V with R and C low (the shortest one-shot interval), fast and hot at 1.98 V with R and C high, and slow and fast transistors with typical passives.

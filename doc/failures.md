@@ -56,3 +56,33 @@ The stronger-inversion pair spreads wu further over the corners, and the untrimm
 
 ## DC gain read above the first pole
 The ota bench read the DC gain at its first point, 1 kHz, which lies above the op-amp's dominant pole near 1 kHz. It reported 58.6 dB at ss_hot where the DC gain is 70 dB. The sweep now starts at 10 Hz, and its test checks a model whose DC gain is 100 dB.
+
+## Common-mode loop read with the Miller banks beyond the break
+The first double-injection loop bench broke the outputs between the stage-2 drains and a join that held the sense, R2, the next stage and the Miller banks. It read 450 deg, because a loop from the sense through the CMFB, stage 1 and Cc back to the join stays closed without passing the break, so the loop gain carried a right-half-plane pole near 5 kHz at tt. The break now leaves the Miller banks on the drain side, and the bench refuses any loop gain whose phase rises more than 45 deg above its start.
+
+## Common-mode margin of 42 deg
+Read through the whole loop, the common-mode loop crossed near 2.8 MHz with 42 deg (section 1, Miller code 0, tt), close to the pole of the degenerated CMFB diode node that drives the stage-1 load gates. Splitting each stage-1 load so that part of it sets its own common mode gave only 48.9 deg, and a stronger local half came up latched with the outputs near 0 V. The CMFB pair now has a split tail (two 10 uA sinks) with a 22 kohm res_high_po between the sources, which lowers the CMFB transconductance about 2.5 times. The margin is 69 to 77 deg over the five corners, with no new device in the differential path.
+
+## Slower wake-up after the CMFB degeneration
+The lower CMFB bandwidth took wake-up at ss_hot from 1.08 to 2.99 us on the schematic. A shorter degeneration resistor gives it back (1.90 us at L = 32 um), but costs margin (about 67 deg at ff_cold at L = 64 um), so the full 22 kohm stays and wake-up keeps its room under the 5 us row.
+
+## Noise bench op-amp with floating sense inputs
+When the CMFB sense inputs became ports of the op-amp, the noise bench's own op-amp deck still tied them to a net of its own, so the CMFB sensed nothing and each op-amp's input noise read 1.8e5 nV/rtHz. The deck now ties the sense inputs to the outputs, as the sections do.
+
+## Trim reach at the low-wu end
+With 31.8 pF fixed in the section-1 Miller bank, code 0 reached only 0.986 MHz at ss_hot and 1.034 MHz at fast, hot, 1.98 V with R and C high. Both fixed parts were cut 6% and both units raised 6%, so code 0 now reaches 1.048 MHz at ss_hot.
+
+## Trim error floor of the 3-bit Miller bank
+The well-shaped code pairs at one Miller code lie within 0.5% of each other, so the C1 bank does not refine the corner between Miller steps. With binary units the step at code 0 is 12%, and a part whose wu falls between codes 0 and 1 trims to about 5% off. A search over the fixed part and unit size found no sizing better than about 4.5% worst error at the five corners and six crossings, so the 3% aim needs a fourth Miller bit or a narrower wu spread.
+
+## Reach counted drooping code pairs
+The first reach figure took the lowest and highest corner over all 128 code pairs. At ff_cold it read 0.847 MHz from the pair with the least C1, whose passband droops by 2 dB at 700 kHz, so it showed range that the trim cannot use. The reach now counts only the pairs that pass the trim search's own shape test.
+
+## Input-pair gates left floating in the first layout
+In the first LVS run two units of the input pair had floating gates, because the inp, inn and ib1 gate tracks began to the right of each device's first gate contact. The tracks now start at the first gate stripe.
+
+## Latch-up rules in the drawn op-amp
+Magic's full rule set flagged LU.2 and LU.3, since the guard rings alone left diffusion more than 15 um from a tap. Tap strips in diffusion and local interconnect now cross each device group under the metal.
+
+## Nulling resistors too close
+The nulling resistors at a 3.0 um pitch broke poly.2 (0.15 um of spacing against 0.21 um). The pitch is now 3.2 um.

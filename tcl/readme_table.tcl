@@ -29,7 +29,7 @@ if {![string match "| Row |*" $table]} {
 }
 
 set lines [list \
-    "Every figure below comes from one whole signoff run (\`make test\`) at all five corners on the schematic netlists; no layout is extracted yet. Verdict of that run: [dict get $report verdict]." \
+    "Every figure below comes from one whole signoff run (\`make test\`) at all five corners. mongmrc_ota is simulated from its extracted layout (capacitance only) and the banks and the bias block from their schematics, which the table's status calls the schematic. Verdict of that run: [dict get $report verdict]." \
     "" $table]
 
 set readme [file join $root README.md]

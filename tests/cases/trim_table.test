@@ -53,7 +53,7 @@ test table-row {one corner's figures, codes as integers} -body {
 test table-run {the page names its target, its run and its netlist} -body {
     set text [generate $values]
     list [string match "*`make trim-table`*" $text] [string match "*verdict OPEN*" $text] \
-        [string match "*on the schematic netlists*" $text]
+        [string match "*on mongmrc_ota extracted where the configuration gives its layout*" $text]
 } -result {1 1 1}
 
 test table-spread {untrimmed spread and worst residual, in both orders} -body {

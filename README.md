@@ -17,30 +17,36 @@ The op-amp with its CMFB is drawn in Magic and every filter bench simulates it f
 ## Results
 
 <!-- results table: written by tcl/readme_table.tcl from the signoff run's spec/table.md -->
-Every figure below comes from one whole signoff run (`make test`) at all five corners on the schematic netlists; no layout is extracted yet. Verdict of that run: OPEN.
+Every figure below comes from one whole signoff run (`make test`) at all five corners. mongmrc_ota is simulated from its extracted layout (capacitance only) and the banks and the bias block from their schematics, which the table's status calls the schematic. Verdict of that run: FAIL.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Corner frequency at nominal codes, typical corner | at least 0.95, at most 1.05 | 0.99675 | MHz | tt | 0.99675 | 0.99675 | met on the schematic |
-| In-band tone gain in a transient after power-down release, trimmed | at least -0.5, at most 0.5 | -0.18609 | dB | ff_hot | -0.18609 | -0.011715 | met on the schematic |
-| 4 MHz tone rejection in the same transient | at least 40 | 45.319 | dB | ff_hot | 45.319 | 49.034 | met on the schematic |
-| Corner frequency after trim, extracted core | at least 0.95, at most 1.05 | 0.97725 | MHz | ff_hot | 0.97725 | 1.0197 | met on the schematic |
-| Passband peaking after trim | at most 0.5 | 0.13631 | dB | ss_cold | 0 | 0.13631 | met on the schematic |
-| Attenuation at 4 MHz after trim | at least 40 | 45.095 | dB | ff_hot | 45.095 | 48.914 | met on the schematic |
-| Input-referred noise, 1 kHz to 1 MHz, from .noise | at most 60 | 57.126 | uVrms | ss_hot | 41.821 | 57.126 | met on the schematic |
-| HD3 at 0.8 Vppd and 100 kHz | at most -50 | -64.063 | dBc | ff_hot | -71.21 | -64.063 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.7336 | us | ff_hot | 0.66393 | 1.7336 | met on the schematic |
-| Supply current in power-down, bench reference excluded | at most 2 | 1.2968 | uA | ff_hot | 1.2968 | 1.2968 | met on the schematic |
-| Supply power, active, no signal | at most 2 | 1.8759 | mW | tt | 1.8759 | 1.8759 | met on the schematic |
-| Op-amp phase margin with its in-circuit load, worst biquad and Miller code | at least 60 | 72.52 | deg | ff_hot | 72.52 | 83.599 | met on the schematic |
-| Common-mode loop phase margin, worst biquad | at least 60 |  | deg |  |  |  | not measured |
+| Corner frequency at nominal codes, typical corner | at least 0.95, at most 1.05 | 1.0246 | MHz | tt | 1.0246 | 1.0246 | met on the schematic |
+| In-band tone gain in a transient after power-down release, trimmed | at least -0.5, at most 0.5 | -0.16615 | dB | ff_hot | -0.16615 | -0.024978 | met on the schematic |
+| 4 MHz tone rejection in the same transient | at least 40 | 45.052 | dB | ff_cold | 45.052 | 47.606 | met on the schematic |
+| Corner frequency after trim, extracted core | at least 0.95, at most 1.05 | 1.0435 | MHz | ss_hot | 1.0034 | 1.0435 | met on the schematic |
+| Passband peaking after trim | at most 0.5 | 0.074649 | dB | ss_cold | 0.00037075 | 0.074649 | met on the schematic |
+| Attenuation at 4 MHz after trim | at least 40 | 44.87 | dB | ff_hot | 44.87 | 47.49 | met on the schematic |
+| Input-referred noise, 1 kHz to 1 MHz, from .noise | at most 60 | 56.109 | uVrms | ss_hot | 41.58 | 56.109 | met on the schematic |
+| HD3 at 0.8 Vppd and 100 kHz | at most -50 | -64.029 | dBc | ff_hot | -72.194 | -64.029 | met on the schematic |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 3.0586 | us | ss_hot | 1.9938 | 3.0586 | met on the schematic |
+| Supply current in power-down, bench reference excluded | at most 2 | 1.3063 | uA | ff_hot | 1.3063 | 1.3063 | met on the schematic |
+| Supply power, active, no signal | at most 2 | 1.8723 | mW | tt | 1.8723 | 1.8723 | met on the schematic |
+| Op-amp phase margin with its in-circuit load, worst biquad and Miller code | at least 60 | 72.443 | deg | ff_hot | 72.443 | 83.413 | met on the schematic |
+| Common-mode loop phase margin, worst biquad | at least 60 | 69.1 | deg | ff_hot | 69.1 | 74.585 | met on the schematic |
 | Model against transistors on corner frequency, worst of three code pairs | at most 3 |  | % |  |  |  | not measured |
-| Corner frequency at nominal codes, before trim | at least 0.95, at most 1.05 | 1.3415 | MHz | ff_cold | 0.74526 | 1.3415 | missed on the schematic (stretch) |
-| Output offset from mismatch before trim, mean and 3 sigma | at least -10, at most 10 | 7.0898 | mV | tt, 3sigma of 30 samples | -6.8343 | 7.0898 | met on the schematic (stretch) |
-| HD3 at 0.8 Vppd and 100 kHz, stretch | at most -60 | -64.063 | dBc | ff_hot | -71.21 | -64.063 | met on the schematic (stretch) |
-| Compression of a 0.8 Vppd tone at 700 kHz against 0.08 Vppd, trimmed | at most 1 | 2.787 | dB | ff_cold | 1.3307 | 2.787 | missed on the schematic |
+| Corner frequency at nominal codes, before trim | at least 0.95, at most 1.05 | 1.3814 | MHz | ff_cold | 0.76372 | 1.3814 | missed on the schematic (stretch) |
+| Output offset from mismatch before trim, mean and 3 sigma | at least -10, at most 10 |  | mV |  |  |  | not measured (stretch) |
+| HD3 at 0.8 Vppd and 100 kHz, stretch | at most -60 | -64.029 | dBc | ff_hot | -72.194 | -64.029 | met on the schematic (stretch) |
+| Output common mode within 10 mV after 0.1 V input and 50 mV vcm steps, trimmed | at most 5 | 0.97 | us | ss_cold | 0.71 | 0.97 | met on the schematic |
+| Compression of a 0.8 Vppd tone at 700 kHz against 0.08 Vppd, trimmed | at most 1 | 2.6413 | dB | ff_cold | 1.1499 | 2.6413 | missed on the schematic |
 | Bias currents within 2% of final after power-down release, block alone | at most 1 | 0.25026 | us | ss_cold | 0.23557 | 0.25026 | met on the schematic |
-| Op-amp DC gain with its in-circuit load, worst section | at least 60 | 63.993 | dB | ff_hot | 63.993 | 72.845 | met on the schematic |
+| Op-amp DC gain with its in-circuit load, worst section | at least 60 | 65.488 | dB | ff_hot | 65.488 | 73.865 | met on the schematic |
+| Shape code picked by the trim search | at least 0, at most 15 | 0 |  | ss_hot | 0 | 12 | met on the schematic (stretch) |
+| Corner code picked by the trim search | at least 0, at most 7 | 0 |  | ss_hot | 0 | 7 | met on the schematic (stretch) |
+| Gain at 700 kHz after trim, Butterworth -0.24 dB within 0.25 dB | at least -0.49, at most 0.01 | -0.043946 | dB | ss_cold | -0.18471 | -0.043946 | met on the schematic (stretch) |
+| Lowest corner frequency the trim reaches with a Butterworth shape | at most 0.97 | 1.0324 | MHz | ff_cold | 0.8647 | 1.0324 | missed on the schematic |
+| Highest corner frequency the trim reaches with a Butterworth shape | at least 1.03 | 1.0435 | MHz | ss_hot | 1.0435 | 1.6975 | met on the schematic |
 <!-- end of results table -->
 
 ## Design

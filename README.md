@@ -17,7 +17,7 @@ The op-amp with its CMFB is drawn in Magic and every filter bench simulates it f
 ## Results
 
 <!-- results table: written by tcl/readme_table.tcl from the signoff run's spec/table.md -->
-Every figure below comes from one whole signoff run (`make test`) at all five corners. mongmrc_ota is simulated from its extracted layout (capacitance only) and the banks and the bias block from their schematics, which the table's status calls the schematic. Verdict of that run: FAIL.
+Every figure below comes from one whole signoff run (`make test`) at all five corners. mongmrc_ota is simulated from its extracted layout (capacitance only) and the banks and the bias block from their schematics, which the table's status calls the schematic. Verdict of that run: FAIL. That run was made before the offset bench stopped reading device currents that the extraction lacks, which left offset_3sigma unmeasured, and before cmstep searched the Miller code alone. The clean-clone CI run after those fixes ended SIGNOFF OPEN with 17 of 20 spec items met; the table has not been rewritten from it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The bias block mirrors ibias into each section's stage-1 and stage-2 currents. I
 
 ## Layout
 
-The op-amp with its CMFB is drawn by layout/mongmrc_ota.tcl with Magic's own device generators, placed and wired by coordinates, in 18,876 um2. The input pair is a common-centroid ABBA row with dummies above its tail row, the loads are interdigitated with their degeneration resistors side by side, the CMFB pair and its diodes are ABBA rows, and the 200 kohm sense resistors are interleaved segments. A p+ ring round the NMOS group is the only substrate tie and an n-well ring on vdd surrounds the PMOS group. signoff/mongmrc_ota.toml checks DRC, LVS and extraction and runs the ota bench on the extracted netlist, and a planted missing via on one input-pair unit must fail LVS. The gp/gn, mp/mn and outp/outn runs are of equal length within a few um but are not strict mirror images.
+The op-amp with its CMFB is drawn by layout/mongmrc_ota.tcl with Magic's own device generators, placed and wired by coordinates. The LVS check of the whole run under Results gives its area as 18,876 um2. The input pair is a common-centroid ABBA row with dummies above its tail row, the loads are interdigitated with their degeneration resistors side by side, the CMFB pair and its diodes are ABBA rows, and the 200 kohm sense resistors are interleaved segments. A p+ ring round the NMOS group is the only substrate tie and an n-well ring on vdd surrounds the PMOS group. signoff/mongmrc_ota.toml checks DRC, LVS and extraction and runs the ota bench on the extracted netlist, and a planted missing via on one input-pair unit must fail LVS. The gp/gn, mp/mn and outp/outn runs are of equal length within a few um but are not strict mirror images.
 
 ![mongmrc_ota layout](doc/mongmrc_ota_layout.png)
 

@@ -71,19 +71,19 @@ doc/mongmrc_ota_layout.png: build/layout/mongmrc_ota.gds layout/plot_layout.py
 # Six more corners, every corner bench, one corner at a time per bench since
 # a bench's runs share a folder. The records keep failures too.
 EXTRA := extra/mongmrc_extra.toml
-CROSSING_BENCHES := trim noise hd3 swing wake loop
+CROSSING_BENCHES := trim noise hd3 swing wake loop cmstep
 CROSSING_CORNERS := ff_hot_1v62 ss_cold_1v98 ss_cold_rc_low ff_hot_rc_high ss_hot_rc_typical ff_cold_rc_typical
 
 crossings: netlists
 	rm -rf build/crossings && mkdir -p build/crossings
 	$(MAKE) -j6 $(CROSSING_BENCHES:%=build/crossings/%.txt)
 	{ echo "# Crossing corners"; echo; \
-	  echo "Written by \`make crossings\` from schematic netlists: every corner bench at the six crossings that CI leaves out. A failed run is recorded as it failed."; \
+	  echo "Written by \`make crossings\`: every corner bench at the six crossings that CI leaves out, with mongmrc_ota simulated from its extracted layout and the other cells from their schematics. Each line is one bench at one crossing, as signoff sim printed it. A failed run is recorded as it failed."; \
 	  echo; echo '```'; cat $(CROSSING_BENCHES:%=build/crossings/%.txt); echo '```'; } > doc/crossings.md
 
 build/crossings/%.txt:
 	for corner in $(CROSSING_CORNERS); do \
-	    signoff sim $(EXTRA) $* --corner $$corner 2>&1 | grep -E "^$* " >> $@ \
+	    signoff sim $(EXTRA) $* --corner $$corner 2>&1 | grep -E "^($*|row) " >> $@ \
 	        || echo "$* $$corner: no result" >> $@; \
 	done
 

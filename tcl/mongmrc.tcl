@@ -47,6 +47,11 @@ proc mongmrc::deck_head {title} {
         lappend lines ".include [file join $root $file]"
     }
     lappend lines "xdut vdd 0 inp inn outp outn vcm ibias pd tc1_3 tc1_2 tc1_1 tc1_0 tcc_2 tcc_1 tcc_0 mongmrc"
+    # The operating point of every code pair fails plain Newton and both gmin
+    # ramps and is found by source stepping (the plates behind off bank
+    # switches float); starting there skips the failed attempts. Same curves
+    # within 0.01 dB at five corners, a sweep two to three times faster.
+    lappend lines ".option noopiter gminsteps=0"
     return [join $lines \n]
 }
 

@@ -16,14 +16,14 @@ T {FIXED PART} -200 -1000 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -700 0 0 {name=CF[16:0] model=cap_mim_m3_1 W=30 L=28.99 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -730 0 0 {name=l1 sig_type=std_logic lab=m}
 C {lab_pin.sym} 0 -670 0 0 {name=l2 sig_type=std_logic lab=o}
-T {fixed part 29.95 pF, bottom plate on o, sets code 0 at 1.045 MHz at ss_hot} 70 -720 0 0 0.25 0.25 {}
+T {fixed part 29.9 pF, bottom plate on o, sets code 0 at 1.044 MHz at ss_hot} 70 -720 0 0 0.25 0.25 {}
 T {BINARY UNITS, SWITCHED ON THE MILLER SIDE} -200 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=C0[1:0] model=cap_mim_m3_1 W=29.73 L=29.73 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=C0[2:0] model=cap_mim_m3_1 W=26.12 L=26.12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -280 0 0 {name=l3 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 0 -220 0 0 {name=l4 sig_type=std_logic lab=o}
-T {unit 3.58 pF in two devices, span 1.84 for ff_cold at code 7} 70 -270 0 0 0.25 0.25 {}
+T {unit 4.14 pF in three devices of at most 30 um a side, span 1.97: code 7 reaches 0.96 MHz at ff_cold} 70 -270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 50 0 0 0 {name=MN0
-W=19
+W=22
 L=0.15
 nf=3
 mult=1
@@ -42,7 +42,7 @@ C {lab_pin.sym} 30 0 0 0 {name=l7 sig_type=std_logic lab=en0}
 C {lab_pin.sym} 70 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {Ron*Cunit 6.5 ns at ss_cold, m = vdd-0.8} 110 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 50 180 0 0 {name=MP0
-W=19
+W=22
 L=0.35
 nf=3
 mult=1
@@ -60,12 +60,12 @@ C {lab_pin.sym} 70 150 0 1 {name=l10 sig_type=std_logic lab=m}
 C {lab_pin.sym} 30 180 0 0 {name=l11 sig_type=std_logic lab=en0_b}
 C {lab_pin.sym} 70 180 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {lvt, most of the drive at the m level} 110 160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -250 0 0 {name=C1[3:0] model=cap_mim_m3_1 W=29.73 L=29.73 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -250 0 0 {name=C1[5:0] model=cap_mim_m3_1 W=26.12 L=26.12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -280 0 0 {name=l13 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1000 -220 0 0 {name=l14 sig_type=std_logic lab=o}
-T {bit 1, four devices} 1070 -270 0 0 0.25 0.25 {}
+T {bit 1, six devices} 1070 -270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 0 0 0 {name=MN1
-W=38
+W=44
 L=0.15
 nf=6
 mult=1
@@ -84,7 +84,7 @@ C {lab_pin.sym} 1030 0 0 0 {name=l17 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 1070 0 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {6 fingers, same Ron*C} 1110 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 180 0 0 {name=MP1
-W=38
+W=44
 L=0.35
 nf=6
 mult=1
@@ -101,12 +101,12 @@ C {lab_pin.sym} 1070 210 0 1 {name=l19 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1070 150 0 1 {name=l20 sig_type=std_logic lab=m}
 C {lab_pin.sym} 1030 180 0 0 {name=l21 sig_type=std_logic lab=en1_b}
 C {lab_pin.sym} 1070 180 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -250 0 0 {name=C2[7:0] model=cap_mim_m3_1 W=29.73 L=29.73 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -250 0 0 {name=C2[11:0] model=cap_mim_m3_1 W=26.12 L=26.12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -280 0 0 {name=l23 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 2000 -220 0 0 {name=l24 sig_type=std_logic lab=o}
-T {bit 2, eight devices} 2070 -270 0 0 0.25 0.25 {}
+T {bit 2, twelve devices} 2070 -270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2050 0 0 0 {name=MN2
-W=76
+W=88
 L=0.15
 nf=12
 mult=1
@@ -125,7 +125,7 @@ C {lab_pin.sym} 2030 0 0 0 {name=l27 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 2070 0 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {12 fingers, same Ron*C} 2110 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 180 0 0 {name=MP2
-W=76
+W=88
 L=0.35
 nf=12
 mult=1

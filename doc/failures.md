@@ -75,6 +75,12 @@ With 31.8 pF fixed in the section-1 Miller bank, code 0 reached only 0.986 MHz a
 ## Trim error floor of the 3-bit Miller bank
 The well-shaped code pairs at one Miller code lie within 0.5% of each other, so the C1 bank does not refine the corner between Miller steps. With binary units the step at code 0 is 12%, and a part whose wu falls between codes 0 and 1 trims to about 5% off. A search over the fixed part and unit size found no sizing better than about 4.5% worst error at the five corners and six crossings, so the 3% aim needs a fourth Miller bit or a narrower wu spread.
 
+## Trim reach at the high-wu end
+With the span at 1.84, the lowest well-shaped corner at ff_cold was 1.032 MHz, on the last Miller code, so the trim had no room below its pick. Three recorded attempts, trim bench at the five corners on the extracted op-amp:
+1. Fixed parts cut and units raised 6% (span 1.74 to 1.84): the high end reached 1.044 MHz at ss_hot, the low end stayed at 1.032 MHz at ff_cold.
+2. Weights 8:17:36 instead of 1:2:4 (span 1.97 with every step near 12.5%): reach met at both ends (0.961 and 1.044 MHz), but the middle step (code 3 to 4) at ff_hot jumped from 1.063 to 0.944 MHz, so ff_hot trimmed to 0.944 MHz, outside 5%.
+3. Binary weights with units raised 16% (span 1.97 and 1.92), each device at most 30 um a side (the kit's generator limit, which the section-2 units of 33 um had broken): reach met at both ends (0.962 MHz at ff_cold, 1.044 MHz at ss_hot), trimmed corners 0.955 to 1.044 MHz. This is the bank as built. Its large steps lie at the low codes, where only the slowest corners land; a part trimming between codes 0 and 1 can still end near 5% off.
+
 ## Reach counted drooping code pairs
 The first reach figure took the lowest and highest corner over all 128 code pairs. At ff_cold it read 0.847 MHz from the pair with the least C1, whose passband droops by 2 dB at 700 kHz, so it showed range that the trim cannot use. The reach now counts only the pairs that pass the trim search's own shape test.
 

@@ -17,37 +17,39 @@ The op-amp with its CMFB is drawn in Magic and every filter bench simulates it f
 ## Results
 
 <!-- results table: written by tcl/readme_table.tcl from the signoff run's spec/table.md -->
-Every figure below comes from one whole signoff run (`make test`) at all five corners. mongmrc_ota is simulated from its extracted layout (capacitance only) and the banks and the bias block from their schematics, which the table's status calls the schematic. Verdict of that run: FAIL. That run was made before the offset bench stopped reading device currents that the extraction lacks, which left offset_3sigma unmeasured, and before cmstep searched the Miller code alone. The clean-clone CI run after those fixes ended SIGNOFF OPEN with 17 of 20 spec items met; the table has not been rewritten from it.
+Every figure below comes from one whole signoff run (`make test`) at all five corners. mongmrc_ota is simulated from its extracted layout (capacitance only) and the banks and the bias block from their schematics, which the table's status calls the schematic. Verdict of that run: OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Corner frequency at nominal codes, typical corner | at least 0.95, at most 1.05 | 1.0246 | MHz | tt | 1.0246 | 1.0246 | met on the schematic |
-| In-band tone gain in a transient after power-down release, trimmed | at least -0.5, at most 0.5 | -0.16615 | dB | ff_hot | -0.16615 | -0.024978 | met on the schematic |
-| 4 MHz tone rejection in the same transient | at least 40 | 45.052 | dB | ff_cold | 45.052 | 47.606 | met on the schematic |
-| Corner frequency after trim, extracted core | at least 0.95, at most 1.05 | 1.0435 | MHz | ss_hot | 1.0034 | 1.0435 | met on the schematic |
-| Passband peaking after trim | at most 0.5 | 0.074649 | dB | ss_cold | 0.00037075 | 0.074649 | met on the schematic |
-| Attenuation at 4 MHz after trim | at least 40 | 44.87 | dB | ff_hot | 44.87 | 47.49 | met on the schematic |
-| Input-referred noise, 1 kHz to 1 MHz, from .noise | at most 60 | 56.109 | uVrms | ss_hot | 41.58 | 56.109 | met on the schematic |
-| HD3 at 0.8 Vppd and 100 kHz | at most -50 | -64.029 | dBc | ff_hot | -72.194 | -64.029 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 3.0586 | us | ss_hot | 1.9938 | 3.0586 | met on the schematic |
-| Supply current in power-down, bench reference excluded | at most 2 | 1.3063 | uA | ff_hot | 1.3063 | 1.3063 | met on the schematic |
+| Corner frequency at nominal codes, typical corner | at least 0.95, at most 1.05 | 0.98738 | MHz | tt | 0.98738 | 0.98738 | met on the schematic |
+| In-band tone gain in a transient after power-down release, trimmed | at least -0.5, at most 0.5 | -0.17725 | dB | ff_hot | -0.17725 | -0.045009 | met on the schematic |
+| 4 MHz tone rejection in the same transient | at least 40 | 45.013 | dB | ff_cold | 45.013 | 48.134 | met on the schematic |
+| Corner frequency after trim, extracted core | at least 0.95, at most 1.05 | 0.95485 | MHz | ff_hot | 0.95485 | 1.0436 | met on the schematic |
+| Passband peaking after trim | at most 0.5 | 0.013232 | dB | ff_cold | 0 | 0.013232 | met on the schematic |
+| Attenuation at 4 MHz after trim | at least 40 | 44.892 | dB | ff_cold | 44.892 | 48.019 | met on the schematic |
+| Input-referred noise, 1 kHz to 1 MHz, from .noise | at most 60 | 56.112 | uVrms | ss_hot | 41.538 | 56.112 | met on the schematic |
+| HD3 at 0.8 Vppd and 100 kHz | at most -50 | -63.987 | dBc | ff_hot | -72.465 | -63.987 | met on the schematic |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 3.2486 | us | ss_hot | 2.0788 | 3.2486 | met on the schematic |
+| Supply current in power-down, bench reference excluded | at most 2 | 1.3056 | uA | ff_hot | 1.3056 | 1.3056 | met on the schematic |
 | Supply power, active, no signal | at most 2 | 1.8723 | mW | tt | 1.8723 | 1.8723 | met on the schematic |
-| Op-amp phase margin with its in-circuit load, worst biquad and Miller code | at least 60 | 72.443 | deg | ff_hot | 72.443 | 83.413 | met on the schematic |
-| Common-mode loop phase margin, worst biquad | at least 60 | 69.1 | deg | ff_hot | 69.1 | 74.585 | met on the schematic |
+| Op-amp phase margin with its in-circuit load, worst biquad and Miller code | at least 60 | 72.425 | deg | ff_hot | 72.425 | 83.401 | met on the schematic |
+| Common-mode loop phase margin, worst biquad | at least 60 | 69.095 | deg | ff_hot | 69.095 | 74.583 | met on the schematic |
 | Model against transistors on corner frequency, worst of three code pairs | at most 3 |  | % |  |  |  | not measured |
-| Corner frequency at nominal codes, before trim | at least 0.95, at most 1.05 | 1.3814 | MHz | ff_cold | 0.76372 | 1.3814 | missed on the schematic (stretch) |
-| Output offset from mismatch before trim, mean and 3 sigma | at least -10, at most 10 |  | mV |  |  |  | not measured (stretch) |
-| HD3 at 0.8 Vppd and 100 kHz, stretch | at most -60 | -64.029 | dBc | ff_hot | -72.194 | -64.029 | met on the schematic (stretch) |
-| Output common mode within 10 mV after 0.1 V input and 50 mV vcm steps, trimmed | at most 5 | 0.97 | us | ss_cold | 0.71 | 0.97 | met on the schematic |
-| Compression of a 0.8 Vppd tone at 700 kHz against 0.08 Vppd, trimmed | at most 1 | 2.6413 | dB | ff_cold | 1.1499 | 2.6413 | missed on the schematic |
+| Corner frequency at nominal codes, before trim | at least 0.95, at most 1.05 | 1.3344 | MHz | ff_cold | 0.73417 | 1.3344 | missed on the schematic (stretch) |
+| Output offset from mismatch before trim, mean and 3 sigma | at least -10, at most 10 | 8.5289 | mV | tt, 3sigma of 30 samples | -7.9714 | 8.5289 | met on the schematic (stretch) |
+| HD3 at 0.8 Vppd and 100 kHz, stretch | at most -60 | -63.987 | dBc | ff_hot | -72.465 | -63.987 | met on the schematic (stretch) |
+| Output common mode within 10 mV after 0.1 V input and 50 mV vcm steps, trimmed | at most 5 | 1.11 | us | ss_cold | 0.61 | 1.11 | met on the schematic |
+| Compression of a 0.8 Vppd tone at 700 kHz against 0.08 Vppd, trimmed | at most 1 | 2.6349 | dB | ff_cold | 1.1511 | 2.6349 | missed on the schematic |
 | Bias currents within 2% of final after power-down release, block alone | at most 1 | 0.25026 | us | ss_cold | 0.23557 | 0.25026 | met on the schematic |
-| Op-amp DC gain with its in-circuit load, worst section | at least 60 | 65.488 | dB | ff_hot | 65.488 | 73.865 | met on the schematic |
+| Op-amp DC gain with its in-circuit load, worst section | at least 60 | 65.488 | dB | ff_hot | 65.488 | 73.864 | met on the schematic |
 | Shape code picked by the trim search | at least 0, at most 15 | 0 |  | ss_hot | 0 | 12 | met on the schematic (stretch) |
-| Corner code picked by the trim search | at least 0, at most 7 | 0 |  | ss_hot | 0 | 7 | met on the schematic (stretch) |
-| Gain at 700 kHz after trim, Butterworth -0.24 dB within 0.25 dB | at least -0.49, at most 0.01 | -0.043946 | dB | ss_cold | -0.18471 | -0.043946 | met on the schematic (stretch) |
-| Lowest corner frequency the trim reaches with a Butterworth shape | at most 0.97 | 1.0324 | MHz | ff_cold | 0.8647 | 1.0324 | missed on the schematic |
-| Highest corner frequency the trim reaches with a Butterworth shape | at least 1.03 | 1.0435 | MHz | ss_hot | 1.0435 | 1.6975 | met on the schematic |
+| Corner code picked by the trim search | at least 0, at most 7 | 0 |  | ss_hot | 0 | 6 | met on the schematic (stretch) |
+| Gain at 700 kHz after trim, Butterworth -0.24 dB within 0.25 dB | at least -0.49, at most 0.01 | -0.45725 | dB | tt | -0.45725 | -0.1303 | met on the schematic (stretch) |
+| Lowest corner frequency the trim reaches with a Butterworth shape | at most 0.97 | 0.96192 | MHz | ff_cold | 0.89794 | 0.96192 | met on the schematic |
+| Highest corner frequency the trim reaches with a Butterworth shape | at least 1.03 | 1.0436 | MHz | ss_hot | 1.0436 | 1.6704 | met on the schematic |
 <!-- end of results table -->
+
+The run behind this table is a clean-clone CI run (`.ci/run` with an empty HOME on a fresh clone) on 2026-12-23. It took 17.6 minutes on 8 cores and exited 0, with mongmrc_ota SIGNOFF PASS (DRC, LVS, extraction, ota_margin at five corners and the planted layout fault caught) and mongmrc SIGNOFF OPEN, whose open rows are on the pending list.
 
 ## Design
 

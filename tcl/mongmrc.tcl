@@ -174,6 +174,15 @@ proc mongmrc::response {freqs gains} {
 
 # TRIM SEARCH
 
+# Gain at 700 kHz against the Butterworth -0.24 dB, positive when the
+# response is peaked.
+proc mongmrc::gain_error {gain_700k_db} {
+    if {![string is double -strict $gain_700k_db] || $gain_700k_db != $gain_700k_db} {
+        error "gain at 700 kHz of $gain_700k_db is not a number"
+    }
+    return [expr {$gain_700k_db + 10.0 * log10(1.0 + pow(0.7, 8))}]
+}
+
 # A Butterworth shape: gain at 700 kHz within 0.25 dB of -0.24 dB and
 # peaking under 0.3 dB.
 proc mongmrc::shape_error {row} {
@@ -186,8 +195,7 @@ proc mongmrc::shape_error {row} {
     if {![string is double -strict $f] || $f <= 0} {
         error "trim row with a corner of $f"
     }
-    set ideal_700k [expr {-10.0 * log10(1.0 + pow(0.7, 8))}]
-    return [expr {abs([dict get $row gain_700k_db] - $ideal_700k)}]
+    return [expr {abs([gain_error [dict get $row gain_700k_db]])}]
 }
 
 proc mongmrc::good_shape {row} {

@@ -152,6 +152,15 @@ test pick-garbled {a row without its corner fails} -body {
     mongmrc::pick_codes [list [dict create tc1 7 tcc 3 peaking_db 0 gain_700k_db -0.2]]
 } -returnCodes error -result {trim row without f3db_hz}
 
+test gain-error {700 kHz gain against Butterworth, positive when peaked} -body {
+    list [format %.3f [mongmrc::gain_error -0.24]] [format %.3f [mongmrc::gain_error 0.26]] \
+        [format %.3f [mongmrc::gain_error -0.74]]
+} -result {0.003 0.503 -0.497}
+
+test gain-error-garbled {a gain that is not a number fails} -body {
+    mongmrc::gain_error -0.2x
+} -returnCodes error -result {gain at 700 kHz of -0.2x is not a number}
+
 # TRIM REACH
 
 test reach-ends {lowest and highest well-shaped corner, in both orders} -body {

@@ -109,6 +109,7 @@ Every bench drives the filter through 50 ohm per side with real edges, feeds vcm
 |---|---|---|
 | ac | AC at nominal codes | f3db_mhz |
 | trim | AC at all 128 code pairs, picks the pair nearest 1 MHz with a good shape | f3db_mhz, peaking_db, atten_4mhz_db, gain_700k_db, code_c1, code_cc, f3db_untrimmed_mhz, f3db_lowest_mhz, f3db_highest_mhz |
+| trimproc | the trim procedure of tcl/trim.tcl, one AC run for each code pair it asks for | measurements, f3db_mhz, gain_700k_db, code_c1, code_cc |
 | func | pd released at 1 us with 0.2 Vppd tones at 200 kHz and 4 MHz, trimmed | gain_db, reject_db |
 | noise | .noise from 1 kHz to 1 MHz, each op-amp's input noise at 100 kHz, and the largest shares of the noise power by device | irn_uvrms, en_nv, en1_nv, en2_nv |
 | hd3 | 0.8 Vppd at 100 kHz, trimmed | hd3_dbc |

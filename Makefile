@@ -107,6 +107,16 @@ doc/mongmrc_ota_sheet.png: xschem/mongmrc_ota.sch xschem/mongmrc_cmfb.sch xschem
 	    --svg --plotfile ../build/plots/mongmrc_ota.svg mongmrc_ota.sch > ../build/plots/mongmrc_ota_svg.log 2>&1
 	rsvg-convert -w 1800 -b white build/plots/mongmrc_ota.svg -o $@
 
+# After a whole run: the datasheet's plots in doc/plots, drawn by
+# tcl/plots.tcl with gnuplot from Debian's gnuplot-nox. PLOT_RUN is a folder
+# of BENCH/CORNER runs, by default those of the last whole signoff run.
+PLOT_RUN ?= build/signoff/mongmrc/spec
+
+.PHONY: plots
+plots:
+	command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	tclsh tcl/plots.tcl -run $(PLOT_RUN) -out doc/plots
+
 # After a whole run: the README's results table from that run's report.
 readme:
 	tclsh tcl/readme_table.tcl

@@ -35,6 +35,7 @@ mongmrc::main {
         ".param tc1 = [dict get $picked tc1] tcc = [dict get $picked tcc]" \
         "vsig sigp sign dc 0 ac 1" "vsign sign 0 dc {vdd / 2}" "vpdrv pdrv 0 0" \
         ".control" "noise v(outp, outn) vsig dec 20 1k 1meg 1" \
+        "setplot noise1" "wrdata noise_spectrum.txt inoise_spectrum" \
         "setplot noise2" "print all > summary.txt" ".endc"] \n]
     mongmrc::simulate noise $text
     set channel [open [file join [mongmrc::setting DIR] summary.txt]]

@@ -92,7 +92,7 @@ linearity: netlists
 	mkdir -p build/extra
 	signoff sim $(EXTRA) linearity --corner tt --out build/extra/linearity > build/extra/linearity.txt 2>&1 || true
 	{ echo "# Linearity against frequency"; echo; \
-	  echo "Written by \`make linearity\` from a schematic run at tt, trimmed: compression of a 0.8 Vppd tone against 0.08 Vppd, its HD3, and the compression of smaller tones at 700 kHz. A failed run is recorded as it failed."; \
+	  echo "Written by \`make linearity\` from a run at tt with mongmrc_ota extracted and the other cells from their schematics, trimmed: compression of a 0.8 Vppd tone against 0.08 Vppd, its HD3, and the compression of smaller tones at 700 kHz. A failed run is recorded as it failed."; \
 	  echo; echo '```'; grep -E "^linearity " build/extra/linearity.txt || echo "linearity tt: no result"; echo '```'; } > doc/linearity.md
 
 # The op-amp sheet for the README. xschem writes SVG in batch and Debian's

@@ -1,5 +1,5 @@
-# Copies the results table of the last whole signoff run into README.md,
-# between its two marker lines, with the run's verdict.
+# Copies the results table of the last whole signoff run into README.md and
+# doc/datasheet.md, between their marker lines, with the run's verdict.
 package require Tcl 8.6
 package require json
 
@@ -29,20 +29,21 @@ if {![string match "| Row |*" $table]} {
 }
 
 set lines [list \
-    "Every figure below comes from one whole signoff run (\`make test\`) at all five corners. mongmrc_ota is simulated from its extracted layout (capacitance only) and the banks and the bias block from their schematics, which the table's status calls the schematic. Verdict of that run: [dict get $report verdict]." \
+    "Every figure below comes from one whole signoff run (\`make test\`) at all five corners. mongmrc_ota is simulated from its extracted layout (capacitance only) and the banks and the bias block from their schematics, which the table's status calls the schematic. The model row compares the SystemVerilog model, with its parameters from block runs at the same corner, against transistor runs of the whole filter. Verdict of that run: [dict get $report verdict]." \
     "" $table]
 
-set readme [file join $root README.md]
-set text [slurp $readme]
 set begin "<!-- results table: written by tcl/readme_table.tcl from the signoff run's spec/table.md -->"
 set end "<!-- end of results table -->"
-set first [string first $begin $text]
-set last [string first $end $text]
-if {$first < 0 || $last < $first} {
-    puts stderr "readme_table: README.md lacks its marker lines"
-    exit 1
+foreach page [list [file join $root README.md] [file join $root doc datasheet.md]] {
+    set text [slurp $page]
+    set first [string first $begin $text]
+    set last [string first $end $text]
+    if {$first < 0 || $last < $first} {
+        puts stderr "readme_table: [file tail $page] lacks its marker lines"
+        exit 1
+    }
+    set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n[join $lines \n]\n[string range $text $last end]"
+    set channel [open $page w]
+    puts -nonewline $channel $text
+    close $channel
 }
-set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n[join $lines \n]\n[string range $text $last end]"
-set channel [open $readme w]
-puts -nonewline $channel $text
-close $channel

@@ -140,6 +140,7 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. Until then the
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, with ports, operating conditions, the results table, the trim procedure, wake-up, linearity and plots (doc/plots, drawn by `make plots` from a whole run).
 - doc/design_review.rst: the review findings DR1 to DR9 and later cases, each with its test and current result.
 - doc/failures.md: design failures met on the way, with cause and fix.
 - doc/trim_table.md: the trim codes and reach per corner, written by `make trim-table` from the last whole run.

@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all netlists ac bench test tests signoff pending readme crossings linearity clean
+.PHONY: all netlists ac bench test tests signoff pending readme crossings linearity model-test clean
 
 all: netlists layout
 
@@ -47,6 +47,15 @@ test: netlists layout
 	status=0; signoff run $(OTA_CONFIG) || status=$$?; \
 	    signoff run $(CONFIG) || status=$$?; \
 	    echo "== signoff/pending: open items"; cat signoff/pending; exit $$status
+
+# MODEL
+# The testbench checks the real-number model on an ideal Butterworth filter
+# and prints a closing count, which must show no failure.
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -s mongmrc_tb -o build/model/mongmrc_tb.vvp model/mongmrc.sv model/mongmrc_tb.sv
+	cd build/model && { vvp -n mongmrc_tb.vvp > mongmrc_tb.log 2>&1; status=$$?; cat mongmrc_tb.log; exit $$status; }
+	@grep -q '^mongmrc_tb: [0-9]* passed, 0 failed$$' build/model/mongmrc_tb.log || { echo "mongmrc_tb: no passing count"; exit 1; }
 
 # LAYOUT
 # Magic gets no terminal input, so a script that stops on a Tcl error exits without a GDS instead of waiting at the prompt.

@@ -118,9 +118,9 @@ Second review and second-release repairs
      - Not built yet (pending list).
    * - R2-4
      - A model fed with the loaded wu counts k twice.
-     - Third release.
-     - Third release.
-     - Not built yet (pending list).
+     - model/mongmrc.sv forms k from its loads and reads unloaded parameters: gm1 into a short across the stage-1 outputs, Cc per code from the bank current, and the open-circuit gain and output impedance of the op-amp alone (vo = av*vx + zo*io), from which come the DC gain, gm2*Zo, Zo, ro, the stage-2 pole and the Miller zero. C1 is read per code with its switch resistance, the op-amp input capacitance beside it.
+     - model at every corner, three code pairs. tests/cases/model.test runs the testbench on an ideal Butterworth filter and spoiled parameter files, and tests/cases/model_bench.test the parameter extraction on a known op-amp.
+     - Met. Model bench runs, one corner each, op-amp extracted: f3db_error_pct 0.25% (tt), 0.39% (ss_cold), 0.51% (ss_hot), 0.28% (ff_cold), 0.30% (ff_hot), the model high at every pair. Not yet in a whole run.
    * - R2-5
      - A slip that the model's block runs also see leaves f3db_error_pct alone.
      - Third release.

@@ -100,6 +100,7 @@ The specification's HD3 row holds at 100 kHz. The 700 kHz row (swing_700k, at mo
 | mongmrc_bias | xschem/mongmrc_bias.sch | reference mirror, per-section currents, power-down switches, clamp one-shot and replica |
 | mongmrc_biquad1, mongmrc_biquad2 | spice/mongmrc_biquad.spice | one section each: op-amp, R1, R2, both banks, estimated wire loads |
 | mongmrc | spice/mongmrc.spice | the macro: bias and both sections |
+| mongmrc (model) | model/mongmrc.sv | real-number SystemVerilog model of both sections, run in Icarus, with its testbench model/mongmrc_tb.sv |
 
 ## Benches
 
@@ -121,14 +122,44 @@ Every bench drives the filter through 50 ohm per side with real edges, feeds vcm
 | offset | operating point, 30 mismatch samples | vos_mv, stage common modes and stage-2 currents |
 | ota | the op-amp alone in each section's network and load with the real banks at Miller codes 0, 3 and 7 (also the bench of signoff/mongmrc_ota.toml) | pm_deg, wu, Zo and margin per section at code 3, a0_db |
 | bias | the bias block alone through a power-down release | currents, clamp_us, tbias_us |
+| model | block runs of both op-amps in their sections (each Miller code), both C1 banks (each code) and the kit resistors, then the model in Icarus and a transistor AC of the filter at code pairs (tc1, tcc) = (7, 3), (0, 0) and (15, 7) | f3db_error_pct (worst of the three), f3db_nominal_mhz (the model at 7, 3) |
+
+## Model
+
+model/mongmrc.sv holds the two sections as their in-circuit equations, on the differential half circuit. Each op-amp is a Miller integrator with its own gm1, Cc and DC gain, followed by stage 2 as a Thevenin source behind Zo. The model forms k = 1 + Zo*sum(G) itself from R2, the next stage, the 200 kohm sense pair and the macro load, so every op-amp parameter is read unloaded. The state is integrated by RK4 at 0.1 ns, and the response comes from a DFT of the impulse response, 12 us long. The model prints the same figures as the transistor sweep: g0_db, f3db_hz, peaking_db, atten_4mhz_db and gain_700k_db.
+
+```
+iverilog -g2012 -o mongmrc.vvp model/mongmrc.sv
+vvp -n mongmrc.vvp +params=FILE +tc1=7 +tcc=3
+```
+
+The parameter file has one `name value` line for each parameter, in SI units, and `#` starts a comment. A missing, repeated, unknown or non-numeric entry stops the run with an error. The model bench writes the file from its block runs at the corner in hand (mongmrc_parameters.txt in its run folder).
+
+| Parameter | Meaning | Read from |
+|---|---|---|
+| r_ohm, sense_ohm, r_end_f | R1 = R2, CMFB sense resistor, end capacitance of R1 and R2 | the kit resistors (res_high_po 2.85/69 and 0.69/424) |
+| source_ohm, load_ohm, load_f, mid_f, x_wire_f | 50 ohm source, 25 kohm and 2 pF load with 40 fF output wiring, 100 fF between the sections, 30 fF at each op-amp input | the fixture, the biquad and the top level |
+| sN.gm1_s | stage-1 transconductance into an AC short across mp and mn | op-amp in its section, nominal Miller code |
+| sN.c1_f.C, sN.c1_ohm.C | C1 bank, single-ended equivalent, and its switch resistance | bank driven differentially, every code |
+| sN.cc_f.M | Miller bank, per side | bank current in circuit, every code |
+| sN.cin_f.M | op-amp input capacitance, single-ended | op-amp in its section |
+| sN.a0.M, sN.gm2_s.M | DC gain, and gm2 from the open-circuit gain in band | open-circuit gain av |
+| sN.zo_ohm.M, sN.ro_ohm.M | output resistance at 1 MHz and at DC | output impedance zo |
+| sN.pole_hz.M | stage-2 pole, unloaded, placed as output capacitance | phase of zo at 10 MHz |
+| sN.zero_s.M | time constant of the Miller zero that the nulling resistor leaves, positive in the right half plane | phase of av at 1 MHz |
+
+N is the section, C the C1 code and M the Miller code. av and zo come from vo = av*vx + zo*io with two excitations of the op-amp in its section's network (extracted mongmrc_ota, fed by mongmrc_bias), as in the ota bench. Note that the open-circuit gain in band is gm1/(s*Cc) times gm2*Zo, and gm2*Zo is 0.975 to 0.98 at tt and ff_hot, so gm1/Cc alone overstates wu by 2 to 2.5%.
+
+`make model-test` runs the testbench. It writes an ideal Butterworth parameter set (Zo near 0, no parasitics), checks the corner at 1 MHz within 0.1% and the shape against the Butterworth magnitude, then doubles C1 and Cc through code 15 and Miller code 7 and checks 0.5 MHz.
 
 ## Running
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, Tcl 8.6 with tcltest, GNU make and `signoff`, the project's sign-off command, with the SKY130 kit under PDK_ROOT. `make` netlists every schematic into build/xschem and draws the op-amp into build/layout.
+The project needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog 13, Tcl 8.6 with tcltest, GNU make and `signoff`, the project's sign-off command, with the SKY130 kit under PDK_ROOT. `make` netlists every schematic into build/xschem and draws the op-amp into build/layout.
 
 ```
 make ac      # the filter's main bench: AC at nominal codes, typical corner
 make test    # measurement tests, the op-amp's and the filter's signoff at all five corners, then the pending list
+make model-test  # the model's testbench
 ```
 
 `make bench BENCH=trim CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs what it needs and calls `make test`.

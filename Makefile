@@ -96,6 +96,19 @@ build/crossings/%.txt:
 	        || echo "$* $$corner: no result" >> $@; \
 	done
 
+# The model's code table: the model bench at the five corners and the six
+# crossings, then every code pair through the model at each, with three
+# mismatch draws at tt. It also writes the model's trim-procedure cases.
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot $(CROSSING_CORNERS)
+.PHONY: model-table
+model-table: netlists layout
+	rm -rf build/model_table && mkdir -p build/model_table
+	$(MAKE) -j6 $(MODEL_CORNERS:%=build/model_table/%.txt)
+	tclsh tcl/model_table.tcl -runs build/model_table -out doc/model_code_table.md -cases tests/cases/trim_tables -jobs 6
+
+build/model_table/%.txt:
+	signoff sim $(EXTRA) model --corner $* --out build/model_table/$* > $@ 2>&1 || { tail -5 $@; exit 1; }
+
 # The largest linear input against frequency, typical corner.
 linearity: netlists
 	mkdir -p build/extra

@@ -113,9 +113,9 @@ Second review and second-release repairs
      - Met. Whole run: pm_cm_deg 69.1 (ff_hot) to 74.6 deg (ss_cold). The proof case reads its exact loop within 0.5% and its margin within 0.5 deg. No split load was needed.
    * - R2-3
      - A trim procedure that picks the Miller code from the corner at nominal codes is biased by a Q error.
-     - Third release.
-     - Third release.
-     - Not built yet (pending list).
+     - tcl/trim.tcl measures at nominal codes, steps the Miller code from the corner error, sets the C1 code from the 700 kHz gain (refined once from the slope of two readings), then measures the Miller code's neighbour towards 1.00 MHz and keeps the nearer. At most five measurements.
+     - tests/cases/trim_procedure.test on closed-form parts (one with a droop that biases the first reading) and on full code tables: transistor tables at the five corners and four crossings, among them typical passives with slow, hot and fast, cold transistors, and model tables from make model-table at the corners, crossings and three mismatch draws. trimproc at every corner on the transistors.
+     - Met on the transistor tables (nine cases, each within 5% and within the full sweep's error plus one Miller step). trimproc single-corner runs: 0.990 MHz (tt), 1.012 (ss_cold), 1.044 (ss_hot), 0.963 (ff_cold), 0.955 (ff_hot), three to five measurements. The model cases are listed in doc/model_code_table.md.
    * - R2-4
      - A model fed with the loaded wu counts k twice.
      - model/mongmrc.sv forms k from its loads and reads unloaded parameters: gm1 into a short across the stage-1 outputs, Cc per code from the bank current, and the open-circuit gain and output impedance of the op-amp alone (vo = av*vx + zo*io), from which come the DC gain, gm2*Zo, Zo, ro, the stage-2 pole and the Miller zero. C1 is read per code with its switch resistance, the op-amp input capacitance beside it.
@@ -123,9 +123,9 @@ Second review and second-release repairs
      - Met. Model bench runs, one corner each, op-amp extracted: f3db_error_pct 0.25% (tt), 0.39% (ss_cold), 0.51% (ss_hot), 0.28% (ff_cold), 0.30% (ff_hot), the model high at every pair. Not yet in a whole run.
    * - R2-5
      - A slip that the model's block runs also see leaves f3db_error_pct alone.
-     - Third release.
-     - Third release.
-     - Not built yet (pending list).
+     - The planted fault is one that the transistors see and the model's parameters do not: the section-1 feedback resistors drawn 49 um long instead of 69 um, while the model reads R from the kit resistor of the plan's size.
+     - [[fault]] tests/faults/section1_feedback_length.patch, which must fail model_agreement.
+     - Caught in single-corner runs of the patched copy: f3db_error_pct 7.2% at tt and 6.3% at ss_hot against 3%.
    * - L1
      - A large common-mode step could latch the loop through R2 and the tail.
      - The cmstep bench, a project row of at most 5 us.

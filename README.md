@@ -82,12 +82,12 @@ The op-amp with its CMFB is drawn by layout/mongmrc_ota.tcl with Magic's own dev
 | tc1[3:0] | input | shape trim, binary, more C1 as the code rises, nominal 7 |
 | tcc[2:0] | input | corner trim, binary, more Miller capacitance as the code rises, nominal 3 |
 
-The largest input that stays linear falls with frequency, because each op-amp input carries vx = vout*w/wu and stage 1 must steer the Miller current. From `make linearity` (schematic, tt, trimmed), a 0.8 Vppd tone stays within 1 dB of the small-signal gain up to about 560 kHz, and at 700 kHz the input for 1 dB of compression is about 0.62 Vppd.
+The largest input that stays linear falls with frequency, because each op-amp input carries vx = vout*w/wu and stage 1 must steer the Miller current. From `make linearity` (tt, trimmed, op-amp extracted), a 0.8 Vppd tone stays within 1 dB of the small-signal gain up to about 560 kHz, and at 700 kHz the input for 1 dB of compression is about 0.62 Vppd.
 
 | Tone, 0.8 Vppd | 200 kHz | 300 kHz | 400 kHz | 500 kHz | 600 kHz | 700 kHz | 800 kHz |
 |---|---|---|---|---|---|---|---|
-| Compression (dB) | 0.01 | 0.08 | 0.26 | 0.64 | 1.23 | 1.94 | 2.58 |
-| HD3 (dBc) | -50.1 | -40.3 | -34.1 | -30.1 | -27.4 | -25.8 | -25.6 |
+| Compression (dB) | 0.01 | 0.08 | 0.27 | 0.64 | 1.20 | 1.85 | 2.46 |
+| HD3 (dBc) | -50.2 | -40.6 | -34.6 | -30.7 | -28.2 | -26.8 | -26.8 |
 
 The specification's HD3 row holds at 100 kHz. The 700 kHz row (swing_700k, at most 1 dB) is the project's own and is still open.
 
@@ -169,12 +169,23 @@ make model-test  # the model's testbench
 
 Only a signoff run whose last line is SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN, and signoff/pending lists every item that is not met or not built yet, with its reason.
 
+## Planted faults
+
+Each planted fault is a patch that the signoff run applies to a copy of the project, and the row it names must then fail.
+
+| Patch | Slip | Row that must fail |
+|---|---|---|
+| tests/faults/section2_miller_bank.patch | section 2 takes the Miller bank of section 1 | function_tt |
+| tests/faults/section1_feedback_length.patch | section-1 feedback resistors 49 um long instead of 69 um, which the model's parameters do not see | model_agreement |
+| tests/faults/ota_layout_contact.patch | the drain via of one input-pair unit left out of the op-amp layout (signoff/mongmrc_ota.toml) | lvs |
+
 ## Documents
 
 - doc/datasheet.md: the datasheet, with ports, operating conditions, the results table, the trim procedure, wake-up, linearity and plots (doc/plots, drawn by `make plots` from a whole run).
 - doc/design_review.rst: the review findings DR1 to DR9 and later cases, each with its test and current result.
 - doc/failures.md: design failures met on the way, with cause and fix.
 - doc/trim_table.md: the trim codes and reach per corner, written by `make trim-table` from the last whole run.
+- doc/model_code_table.md: the model's -3 dB frequency at all 128 code pairs at every corner and crossing, and at three mismatch draws at tt, with the full sweep's and the trim procedure's picks, written by `make model-table`. The same target writes the model's trim-procedure cases into tests/cases/trim_tables. make linearity stays on transistors, since the model has no slew limit.
 - doc/linearity.md and doc/crossings.md: records of the runs that CI leaves out (`make linearity`, `make crossings`), as they were run.
 - doc/mongmrc_ota_sheet.png and doc/mongmrc_ota_layout.png: the op-amp sheet and its layout, drawn by `make schematic-png` and `make layout-png`.
 

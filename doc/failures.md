@@ -92,3 +92,12 @@ Magic's full rule set flagged LU.2 and LU.3, since the guard rings alone left di
 
 ## Nulling resistors too close
 The nulling resistors at a 3.0 um pitch broke poly.2 (0.15 um of spacing against 0.21 um). The pitch is now 3.2 um.
+
+## Model high by 2.6% without the stage-2 factor
+The first model took the in-band op-amp gain as gm1/(s*Cc) and came out 2.6% high on the corner at tt. The stage-1 and stage-2 output conductances take part of the current, so the in-band gain is gm1/(s*Cc) times gm2*Zo, which reads 0.975 to 0.98. Each op-amp now carries gm2, read from its unloaded gain at 100 kHz.
+
+## Miller zero assumed in the right half plane
+A fit of the op-amp's excess phase that assumed a right-half-plane zero failed at ss_cold, where the nulling resistor leaves the zero in the left half plane. The zero is now a signed time constant read from the gain's phase at 1 MHz.
+
+## Model block deck with three op-amp copies
+ngspice's parse time grows with the square of the circuit, and a block deck with one op-amp copy per Miller code took 41 s to parse. The deck now holds one copy and sets the codes by alter.

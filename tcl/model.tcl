@@ -429,12 +429,7 @@ proc model::worst_error {model transistor} {
     }
     set worst ""
     foreach row $transistor {
-        set match ""
-        foreach candidate $model {
-            if {[dict get $candidate tc1] == [dict get $row tc1] && [dict get $candidate tcc] == [dict get $row tcc]} {
-                set match $candidate
-            }
-        }
+        set match [mongmrc::find_pair $model [dict get $row tc1] [dict get $row tcc]]
         if {$match eq ""} {
             error "no model row for tc1 [dict get $row tc1] tcc [dict get $row tcc]"
         }

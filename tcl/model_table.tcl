@@ -140,12 +140,11 @@ proc model_table::grid {rows} {
 }
 
 proc model_table::lookup {rows tc1 tcc} {
-    foreach row $rows {
-        if {[dict get $row tc1] == $tc1 && [dict get $row tcc] == $tcc} {
-            return $row
-        }
+    set row [mongmrc::find_pair $rows $tc1 $tcc]
+    if {$row eq ""} {
+        error "no pair tc1 $tc1 tcc $tcc"
     }
-    error "no pair tc1 $tc1 tcc $tcc"
+    return $row
 }
 
 proc model_table::summary {rows} {

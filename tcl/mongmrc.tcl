@@ -304,6 +304,16 @@ proc mongmrc::sweep_codes {name pairs} {
     return $table
 }
 
+# The row of a code pair in a table, or an empty string.
+proc mongmrc::find_pair {table tc1 tcc} {
+    foreach row $table {
+        if {[dict get $row tc1] == $tc1 && [dict get $row tcc] == $tcc} {
+            return $row
+        }
+    }
+    return ""
+}
+
 # Every code pair, then the pick. Returns the picked row, the nominal one and
 # the whole table.
 proc mongmrc::trim {} {
@@ -320,12 +330,7 @@ proc mongmrc::trim {} {
         puts $channel [dict values $row]
     }
     close $channel
-    set nominal_row ""
-    foreach row $table {
-        if {[dict get $row tc1] == [dict get $nominal tc1] && [dict get $row tcc] == [dict get $nominal tcc]} {
-            set nominal_row $row
-        }
-    }
+    set nominal_row [find_pair $table [dict get $nominal tc1] [dict get $nominal tcc]]
     if {$nominal_row eq ""} {
         error "trim table lacks the nominal codes"
     }

@@ -1,0 +1,106 @@
+# mongmrc datasheet
+
+mongmrc is a hard-macro channel filter for the zero-IF receiver of a short-range medical radio, on SKY130 at 1.8 V. It is a fully differential 4th-order Butterworth low-pass with a 1.00 MHz corner and 0 dB gain, made of two cascaded Active-Gm-RC biquads, the high-Q section first. In each section the op-amp runs as an open-loop integrator, so its unity-gain frequency wu is one of the filter's components (Advanced Analog Filters for Telecommunications, Section II). Two static trim words, shared by both sections, hold the corner within 5% at every corner: the 3-bit Miller word tcc sets wu and with it the corner, and the 4-bit C1 word tc1 sets the shape. A power-down pin and a clamp one-shot give a defined wake-up, so the radio can duty-cycle the filter between packets.
+
+```
+            tc1[3:0]  tcc[2:0]                   tc1[3:0]  tcc[2:0]
+                |        |                           |        |
+ inp/inn --> biquad 1, Q = 1.307 ---- midp/midn ---> biquad 2, Q = 0.541 --> outp/outn
+             ota + cmfb, c1 bank, cc bank            ota + cmfb, c1 bank, cc bank
+                  ^                                       ^
+ ibias, pd --> bias: mirrors, power-down switches, clamp one-shot and replica
+ vcm --------> both CMFB loops (gates only)
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | input | differential input at vcm +-0.1 V, source at most 50 ohm per side |
+| outp, outn | output | differential output at vcm |
+| vcm | input | common-mode reference at vdd/2, drives gates only |
+| ibias | input | 10 uA reference current, constant over temperature, sunk into the macro |
+| pd | input | power-down, active high |
+| tc1[3:0] | input | shape trim, binary, more C1 as the code rises, nominal 7 |
+| tcc[2:0] | input | corner trim, binary, more Miller capacitance as the code rises, nominal 3 |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V, 1.80 V typical |
+| Temperature | -20 to 85 C |
+| Process | SKY130 tt, ss and ff, with res_high_po and MIM capacitors at their own corners |
+| Output load | at least 50 kohm differential, at most 2 pF per side |
+| Input swing | 0.8 Vppd at 100 kHz for the HD3 rows; the largest linear input falls above about 500 kHz (see below) |
+
+CI runs every bench at five corners: tt (1.80 V, 27 C), ss_cold, ss_hot, ff_cold and ff_hot. `make crossings` adds six crossings outside CI, with the supply at its ends and the passives against the transistors (doc/crossings.md).
+
+## Results
+
+The table is written by tcl/readme_table.tcl from the whole signoff run named in its first line. The status column says "schematic" for every transistor figure, because the banks and the bias block are schematics. The op-amp with its CMFB (mongmrc_ota) is simulated from its extracted layout in every filter bench.
+
+<!-- results table: written by tcl/readme_table.tcl from the signoff run's spec/table.md -->
+<!-- end of results table -->
+
+The model row compares the real-number model with the transistors on the -3 dB frequency at the nominal codes (7, 3) and both ends of the code ranges (0, 0 and 15, 7). Every other row is a transistor figure. `make model-table` also ran the model bench at the six crossings, where the model stays within 0.58% of the transistors (0.57% at ss_hot_rc_typical), and doc/model_code_table.md holds the model's corner at every code pair.
+
+## Trim
+
+The corner of the cascade follows wu = gm1/Cc almost alone, and wu moves with process and temperature, so every part is trimmed. At nominal codes the corner spreads from 0.73 to 1.33 MHz over the five corners (doc/trim_table.md). The Miller bank of each section is a fixed part plus three binary MIM units, switched on the stage-1 side, and spans 1.97 (section 1) and 1.92 (section 2) from code 0 to code 7. Well-shaped code pairs at one Miller code lie within 0.5% of each other, so tc1 fixes the shape and tcc the corner.
+
+The trim procedure (tcl/trim.tcl) picks both codes from two measured figures of the part, its -3 dB frequency and its gain at 700 kHz, whose Butterworth value is -0.24 dB:
+
+1. Measure at the nominal codes (tc1 = 7, tcc = 3).
+2. Step tcc from the corner error, with the corner going as 1/Cc(tcc), and move tc1 by three codes per Miller step to keep the shape.
+3. Set tc1 from the 700 kHz gain error, at about 0.2 dB per C1 code, and refine it once from the slope between the two readings.
+4. Measure the chosen Miller code's neighbour towards 1.00 MHz and keep the nearer, since a shape error biases the first corner reading.
+
+It takes at most five measurements and never measures a pair twice. The trimproc bench runs it on the transistors at every corner (results table). The trim, func, noise, hd3 and swing benches keep the full sweep of all 128 code pairs as the reference.
+
+The worst trimmed error at the five corners is 4.5% (ff_hot). A 3-bit Miller bank wide enough for the spread steps by up to 12% at its low codes, so a part whose wu falls between two codes can end near 5% off. At two crossings the reach beyond the pick is short of the project's 3% margin (pending list). In the model's code table (doc/model_code_table.md) the crossing ss_hot_rc_typical, with typical passives and slow, hot transistors, has no well-shaped pair within 5% (1.051 MHz at best), while its transistor trim run reached 1.046 MHz. The model tables of the five corners, the other crossings and three mismatch draws all trim within 5% through the procedure.
+
+## Power-down and wake-up
+
+With pd high every mirror gate is pulled to its rail, the stage-2 headers open and each stage-2 gate is tied to its own output, so the Miller capacitors keep their charge. The supply current is 1.31 uA at ff_hot (results table). When pd falls, a one-shot made of a poly resistor, a MIM capacitor and a Schmitt trigger holds the clamp for 1.2 to 1.9 us, shorting outp to outn and mp to mn and holding mp and mn at a replica of the stage-2 gate level. The clamp never touches vcm. The wake bench releases pd at the largest codes (tc1 = 15, tcc = 7) with the input common mode 0.1 V high. The output common mode is within 10 mV of its final value 2.1 to 3.2 us after release at the five corners. At the crossing ff_hot_rc_high it takes 5.6 us, which misses the 5 us row (pending list).
+
+## Linearity against frequency
+
+Each op-amp input carries vx = vout*w/wu, and stage 1 must steer the Miller current, so the largest linear input falls with frequency. The table comes from `make linearity` (doc/linearity.md), a transistor run at tt with the op-amp extracted and the filter trimmed.
+
+| Tone, 0.8 Vppd | 200 kHz | 300 kHz | 400 kHz | 500 kHz | 600 kHz | 700 kHz | 800 kHz |
+|---|---|---|---|---|---|---|---|
+| Compression (dB) | 0.01 | 0.08 | 0.27 | 0.64 | 1.20 | 1.85 | 2.46 |
+| HD3 (dBc) | -50.2 | -40.6 | -34.6 | -30.7 | -28.2 | -26.8 | -26.8 |
+
+A 0.8 Vppd tone stays within 1 dB of the small-signal gain up to about 560 kHz. At 700 kHz the compression is 0.34 dB at 0.4 Vppd, 0.57 dB at 0.5 Vppd and 0.90 dB at 0.6 Vppd, so the input for 1 dB of compression there is about 0.62 Vppd.
+
+The specification's HD3 row holds at 100 kHz. The project's 700 kHz compression row (swing_700k, at most 1 dB for 0.8 Vppd) is not met.
+
+## Plots
+
+The plots are drawn by `make plots` (tcl/plots.tcl with gnuplot) from the run folders of the whole signoff run behind the results table, with mongmrc_ota extracted and the other cells from their schematics.
+
+![Trimmed response at the five corners](plots/response.png)
+
+Trimmed differential gain at the five corners, each at the codes its trim search picked (trim bench of the whole run, transistors).
+
+![Input-referred noise density](plots/noise.png)
+
+Input-referred noise density of the whole filter at the trimmed codes, from .noise (noise bench of the whole run, transistors).
+
+![Wake-up transient](plots/wake.png)
+
+Output common mode and clamp after power-down release at tc1 = 15 and tcc = 7 with the input common mode 0.1 V high (wake bench of the whole run, transistors).
+
+![Drawn op-amp](mongmrc_ota_layout.png)
+
+mongmrc_ota with its CMFB as drawn by layout/mongmrc_ota.tcl, 18,876 um2 by the LVS check of the same run (`make layout-png` from the built GDS).
+
+## Not yet met
+
+- swing_700k: a 0.8 Vppd tone at 700 kHz compresses by 1.15 to 2.63 dB over the five corners against 1 dB, because stage 1 of section 2 slews. Three attempts are recorded in doc/failures.md; the lever is a class-AB or adaptively biased first stage.
+- Trim reach at two crossings and wake-up at the crossing ff_hot_rc_high, as above.
+
+The pending list (signoff/pending) holds every open item with its reason and best figure.

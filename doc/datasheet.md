@@ -35,7 +35,17 @@ mongmrc is a hard-macro channel filter for the zero-IF receiver of a short-range
 | Output load | at least 50 kohm differential, at most 2 pF per side |
 | Input swing | 0.8 Vppd at 100 kHz for the HD3 rows; the largest linear input falls above about 500 kHz (see below) |
 
-CI runs every bench at five corners: tt (1.80 V, 27 C), ss_cold, ss_hot, ff_cold and ff_hot. `make crossings` adds six crossings outside CI, with the supply at its ends and the passives against the transistors (doc/crossings.md).
+CI runs every bench at five corners:
+
+| Corner | Transistors | Supply | Temperature | R and C |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -20 C | high |
+| ss_hot | ss | 1.62 V | 85 C | high |
+| ff_cold | ff | 1.98 V | -20 C | low |
+| ff_hot | ff | 1.98 V | 85 C | low |
+
+`make crossings` adds six crossings outside CI, with the supply at its other ends and the passives against the transistors (doc/crossings.md).
 
 ## Results
 

@@ -17,7 +17,7 @@ The op-amp with its CMFB is drawn in Magic and every filter bench simulates it f
 ## Results
 
 <!-- results table: written by tcl/readme_table.tcl from the signoff run's spec/table.md -->
-Every figure below comes from one whole signoff run (`make test`) at all five corners. mongmrc_ota is simulated from its extracted layout (capacitance only) and the banks and the bias block from their schematics, which the table's status calls the schematic. Verdict of that run: OPEN.
+Every figure below comes from one whole signoff run (`make test`) at all five corners. mongmrc_ota is simulated from its extracted layout (capacitance only) and the banks and the bias block from their schematics, which the table's status calls the schematic. The model row compares the SystemVerilog model, with its parameters from block runs at the same corner, against transistor runs of the whole filter. Verdict of that run: OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below comes from one whole signoff run (`make test`) at all five co
 | Supply power, active, no signal | at most 2 | 1.8723 | mW | tt | 1.8723 | 1.8723 | met on the schematic |
 | Op-amp phase margin with its in-circuit load, worst biquad and Miller code | at least 60 | 72.425 | deg | ff_hot | 72.425 | 83.401 | met on the schematic |
 | Common-mode loop phase margin, worst biquad | at least 60 | 69.095 | deg | ff_hot | 69.095 | 74.583 | met on the schematic |
-| Model against transistors on corner frequency, worst of three code pairs | at most 3 |  | % |  |  |  | not measured |
+| Model against transistors on corner frequency, worst of three code pairs | at most 3 | 0.51034 | % | ss_hot | 0.25399 | 0.51034 | met on the schematic |
 | Corner frequency at nominal codes, before trim | at least 0.95, at most 1.05 | 1.3344 | MHz | ff_cold | 0.73417 | 1.3344 | missed on the schematic (stretch) |
 | Output offset from mismatch before trim, mean and 3 sigma | at least -10, at most 10 | 8.5289 | mV | tt, 3sigma of 30 samples | -7.9714 | 8.5289 | met on the schematic (stretch) |
 | HD3 at 0.8 Vppd and 100 kHz, stretch | at most -60 | -63.987 | dBc | ff_hot | -72.465 | -63.987 | met on the schematic (stretch) |
@@ -42,6 +42,7 @@ Every figure below comes from one whole signoff run (`make test`) at all five co
 | Compression of a 0.8 Vppd tone at 700 kHz against 0.08 Vppd, trimmed | at most 1 | 2.6349 | dB | ff_cold | 1.1511 | 2.6349 | missed on the schematic |
 | Bias currents within 2% of final after power-down release, block alone | at most 1 | 0.25026 | us | ss_cold | 0.23557 | 0.25026 | met on the schematic |
 | Op-amp DC gain with its in-circuit load, worst section | at least 60 | 65.488 | dB | ff_hot | 65.488 | 73.864 | met on the schematic |
+| Corner reached by the trim procedure on the transistors | at least 0.95, at most 1.05 | 0.95484 | MHz | ff_hot | 0.95484 | 1.0436 | met on the schematic |
 | Shape code picked by the trim search | at least 0, at most 15 | 0 |  | ss_hot | 0 | 12 | met on the schematic (stretch) |
 | Corner code picked by the trim search | at least 0, at most 7 | 0 |  | ss_hot | 0 | 6 | met on the schematic (stretch) |
 | Gain at 700 kHz after trim, Butterworth -0.24 dB within 0.25 dB | at least -0.49, at most 0.01 | -0.45725 | dB | tt | -0.45725 | -0.1303 | met on the schematic (stretch) |
@@ -49,7 +50,7 @@ Every figure below comes from one whole signoff run (`make test`) at all five co
 | Highest corner frequency the trim reaches with a Butterworth shape | at least 1.03 | 1.0436 | MHz | ss_hot | 1.0436 | 1.6704 | met on the schematic |
 <!-- end of results table -->
 
-The run behind this table is a clean-clone CI run (`.ci/run` with an empty HOME on a fresh clone) on 2026-12-23. It took 17.6 minutes on 8 cores and exited 0, with mongmrc_ota SIGNOFF PASS (DRC, LVS, extraction, ota_margin at five corners and the planted layout fault caught) and mongmrc SIGNOFF OPEN, whose open rows are on the pending list.
+The run behind this table is a clean-clone CI run (`.ci/run` with an empty HOME on a fresh clone) on 2026-12-23. It took 18.6 minutes on 8 cores and exited 0: 186 measurement and model tests passed with one listed miss, mongmrc_ota ended SIGNOFF PASS (DRC, LVS, extraction, ota_margin at five corners, the planted layout fault caught) and mongmrc SIGNOFF OPEN (20 of 21 spec items met, both planted circuit faults caught), whose open row is on the pending list.
 
 ## Design
 

@@ -101,3 +101,10 @@ A fit of the op-amp's excess phase that assumed a right-half-plane zero failed a
 
 ## Model block deck with three op-amp copies
 ngspice's parse time grows with the square of the circuit, and a block deck with one op-amp copy per Miller code took 41 s to parse. The deck now holds one copy and sets the codes by alter.
+
+## Wake-up at the crossing fast, hot, R and C high
+make crossings with the extracted op-amp gave 5.62 us of wake-up at ff_hot_rc_high against 5 us. While the clamp holds mp and mn at the replica level, stage 2 sources more than its sink and the shorted outputs sit high (1.75 V falling to 1.23 V), and after release the degenerated CMFB loop settles the rest with a time constant near 1.15 us. Three recorded attempts, wake bench at that crossing:
+1. CMFB degeneration R5 at 64 um instead of 96 um (about 15 kohm), schematic op-amp: 4.77 us. With the layout changed to match (extracted): 4.79 us, DRC and LVS clean, but the common-mode margin falls to 63.5 deg at ff_hot (69.1 deg as built) and 63.2 deg at the crossing ff_hot_1v62.
+2. Replica sink M29 at 6 um instead of 8 um, schematic op-amp: 5.50 us.
+3. Both, schematic op-amp: 4.68 us.
+The design as built keeps R5 at 96 um. The first attempt meets the crossing by 0.2 us and would take most of the common-mode margin, and it needs the whole crossing record and signoff run again.

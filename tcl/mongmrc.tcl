@@ -84,7 +84,8 @@ proc mongmrc::simulate {name text} {
     return $output
 }
 
-# Reads whitespace-separated numeric columns, as written by wrdata.
+# Reads whitespace-separated numeric columns, as written by wrdata. ngspice
+# writes nan and inf as words that Tcl takes for numbers, so they are refused.
 proc mongmrc::read_columns {file {columns 2}} {
     if {![file exists $file]} {
         error "missing data file $file"
@@ -100,9 +101,9 @@ proc mongmrc::read_columns {file {columns 2}} {
             error "short line in $file: $line"
         }
         foreach field [lrange $fields 0 [expr {$columns - 1}]] {
-            if {![string is double -strict $field]} {
+            if {![string is double -strict $field] || $field != $field || abs($field) > 1e30} {
                 close $channel
-                error "not a number in $file: $line"
+                error "not a finite number in $file: $line"
             }
         }
         lappend rows [lrange $fields 0 [expr {$columns - 1}]]

@@ -29,17 +29,9 @@ proc plots::run_folder {base bench corner} {
     return $folder
 }
 
-# The first count columns of a wrdata file. ngspice writes nan and inf as
-# words that Tcl reads as numbers, so they are refused here.
+# The first count columns of a wrdata file, with a rising first column.
 proc plots::columns {file count} {
     set rows [mongmrc::read_columns $file $count]
-    foreach row $rows {
-        foreach value $row {
-            if {$value != $value || abs($value) > 1e30} {
-                error "not a finite number in $file: $row"
-            }
-        }
-    }
     set previous ""
     foreach row $rows {
         if {$previous ne "" && [lindex $row 0] <= $previous} {

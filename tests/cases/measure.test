@@ -338,7 +338,13 @@ test falls-never {a rising ramp never falls} -body {
 
 test columns-garbled {a garbled line fails} -body {
     mongmrc::read_columns [file join [file dirname [info script]] garbled_response.txt]
-} -returnCodes error -match glob -result {not a number*}
+} -returnCodes error -match glob -result {not a finite number*}
+
+test columns-nan {nan and inf in a data file fail} -body {
+    set nan [catch {mongmrc::read_columns [makeFile "1e3 -0.1\n2e3 nan\n" nan_columns.txt]} nan_message]
+    set inf [catch {mongmrc::read_columns [makeFile "1e3 -inf\n2e3 -0.2\n" inf_columns.txt]} inf_message]
+    list $nan [string match "not a finite number*2e3 nan" $nan_message] $inf [string match "not a finite number*1e3 -inf" $inf_message]
+} -result {1 1 1 1}
 
 test columns-missing {a missing file fails} -body {
     mongmrc::read_columns [file join [file dirname [info script]] no_such_file.txt]

@@ -121,7 +121,7 @@ test model-rows {complex rows keep frequency and pairs} -body {
 test model-rows-garbled {a word among the numbers fails} -body {
     set file [write_rows garbled.txt {{1e6 {1 2} {3 four}} {1e7 {5 6} {7 8}}}]
     model::complex_rows $file 2
-} -returnCodes error -match glob -result {not a number*}
+} -returnCodes error -match glob -result {not a finite number*}
 
 test model-rows-short {a line short of its columns fails} -body {
     set file [write_rows short.txt {{1e6 {1 2} {3}} {1e7 {5 6} {7 8}}}]

@@ -123,7 +123,7 @@ test columns-nan {nan is refused} -body {
 
 test columns-word {a word is refused} -body {
     plots::columns [file join [file dirname [info script]] garbled_response.txt] 2
-} -returnCodes error -match glob -result {not a number in *garbled_response.txt: 4.0e3 nan-ish}
+} -returnCodes error -match glob -result {not a finite number in *garbled_response.txt: 4.0e3 nan-ish}
 
 test columns-short {a line short of columns is refused} -body {
     plots::columns [sample_file "0.0 1.0 1.8 1.8\n1.0e-9 1.0 1.8\n"] 4

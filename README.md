@@ -58,7 +58,7 @@ Each section is an inverting Active-Gm-RC biquad with R1 = R2 = 8 kohm (res_high
 
 The op-amp is a two-stage Miller amplifier. The sizing figures in this paragraph come from block runs of the op-amp at tt on the schematic. Its nfet_01v8_lvt input pair (44/3) runs at gm/Id near 9.5 with gm1 = 0.73 mS on a 151 uA tail, so that stage 1 can steer the Miller current high in the band. The pfet_01v8_lvt loads (160/1 with 3.3 kohm source degeneration, Gm near 0.32*gm1) take their gates from the CMFB, which senses the outputs through two 200 kohm resistors, so one common-mode loop runs through both stages. The sense inputs are ports of their own (sensep, sensen), which the section joins to the outputs, so that a bench can break the whole common-mode loop at the op-amp outputs. The CMFB pair has a split tail with 22 kohm between its sources, which lowers its transconductance about 2.5 times and puts the common-mode crossing well below the pole of the CMFB diode node that drives the load gates. Stage 2 is a pfet_01v8_lvt common source (160/1) on nfet_01v8 mirror sinks of 160 uA per side in section 1 and 150 uA in section 2, behind a pfet_01v8 power-down header. A res_high_po nulling resistor sits between each stage-1 output and its Miller bank.
 
-The C1 banks are a fixed part plus four binary MIM units behind transmission gates, and the Miller banks a fixed part plus three binary units switched on the stage-1 side. The Miller bank sets the corner and the C1 bank the shape. The Miller units span 1.97 (section 1) and 1.92 (section 2) from code 0 to code 7, with every MIM device at most 30 um a side. In the trim bench at the five corners with the op-amp extracted, the lowest well-shaped corner is 0.962 MHz at ff_cold and the highest 1.044 MHz at ss_hot, and trim brings every corner within 4.5% (doc/trim_table.md, written from the run under Results). At two crossings of make crossings the reach falls short of 0.97 or 1.03 MHz, though both still trim within 5% (doc/crossings.md, pending list).
+The C1 banks are a fixed part plus four binary MIM units behind transmission gates, and the Miller banks a fixed part plus three binary units switched on the stage-1 side. The Miller bank sets the corner and the C1 bank the shape. By the kit's MIM area model at tt, the Miller units span 1.97 (section 1) and 1.92 (section 2) from code 0 to code 7, with every MIM device at most 30 um a side. In the trim bench of the run under Results (five corners, op-amp extracted), the lowest well-shaped corner is 0.962 MHz at ff_cold and the highest 1.044 MHz at ss_hot, and trim brings every corner within 4.5% (doc/trim_table.md). In the make crossings run (op-amp extracted) the reach falls short of 0.97 or 1.03 MHz, though both still trim within 5% (doc/crossings.md, pending list).
 
 The bias block mirrors ibias into each section's stage-1 and stage-2 currents. In power-down every mirror gate goes to its rail, the stage-2 header opens and each stage-2 gate is tied to its own output, so the Miller capacitors keep their working charge. At release a one-shot (poly resistor, MIM capacitor, Schmitt trigger) holds the clamp for 1.1 to 1.9 us in the first-release schematic run. The clamp shorts outp to outn and mp to mn and holds mp and mn at a replica of the stage-2 gate level. It never touches vcm.
 
@@ -152,7 +152,7 @@ The parameter file has one `name value` line for each parameter, in SI units, an
 | sN.pole_hz.M | stage-2 pole, unloaded, placed as output capacitance | phase of zo at 10 MHz |
 | sN.zero_s.M | time constant of the Miller zero that the nulling resistor leaves, positive in the right half plane | phase of av at 1 MHz |
 
-N is the section, C the C1 code and M the Miller code. av and zo come from vo = av*vx + zo*io with two excitations of the op-amp in its section's network (extracted mongmrc_ota, fed by mongmrc_bias), as in the ota bench. Note that the open-circuit gain in band is gm1/(s*Cc) times gm2*Zo, and gm2*Zo is 0.975 to 0.98 at tt and ff_hot, so gm1/Cc alone overstates wu by 2 to 2.5%.
+N is the section, C the C1 code and M the Miller code. av and zo come from vo = av*vx + zo*io with two excitations of the op-amp in its section's network (extracted mongmrc_ota, fed by mongmrc_bias), as in the ota bench. Note that the open-circuit gain in band is gm1/(s*Cc) times gm2*Zo, and in the model bench's block runs at tt and ff_hot (extracted op-amp) gm2*Zo is 0.975 to 0.98, so gm1/Cc alone overstates wu by 2 to 2.5%.
 
 `make model-test` runs the testbench. It writes an ideal Butterworth parameter set (Zo near 0, no parasitics), checks the corner at 1 MHz within 0.1% and the shape against the Butterworth magnitude, then doubles C1 and Cc through code 15 and Miller code 7 and checks 0.5 MHz.
 

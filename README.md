@@ -50,7 +50,7 @@ Every figure below comes from one whole signoff run (`make test`) at all five co
 | Highest corner frequency the trim reaches with a Butterworth shape | at least 1.03 | 1.0436 | MHz | ss_hot | 1.0436 | 1.6704 | met on the schematic |
 <!-- end of results table -->
 
-The run behind this table is a clean-clone CI run (`.ci/run` with an empty HOME on a fresh clone) on 2026-12-23. It took 18.6 minutes on 8 cores and exited 0: 186 measurement and model tests passed with one listed miss, mongmrc_ota ended SIGNOFF PASS (DRC, LVS, extraction, ota_margin at five corners, the planted layout fault caught) and mongmrc SIGNOFF OPEN (20 of 21 spec items met, both planted circuit faults caught), whose open row is on the pending list.
+The run behind this table is a clean-clone CI run (`.ci/run` with an empty HOME on a fresh clone) on 2026-12-23. It took 20.8 minutes on 8 cores and exited 0: 187 measurement and model tests passed with one listed miss, mongmrc_ota ended SIGNOFF PASS (DRC, LVS, extraction, ota_margin at five corners, the planted layout fault caught) and mongmrc SIGNOFF OPEN (20 of 21 spec items met, both planted circuit faults caught), whose open row is on the pending list.
 
 ## Design
 

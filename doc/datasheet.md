@@ -49,7 +49,7 @@ CI runs every bench at five corners:
 
 ## Results
 
-The table is written by tcl/readme_table.tcl from a whole signoff run, the clean-clone CI run of 2026-12-23 (18.6 minutes on 8 cores, exit 0, mongmrc_ota SIGNOFF PASS, mongmrc SIGNOFF OPEN with swing_700k open). The status column says "schematic" for every transistor figure, because the banks and the bias block are schematics. The op-amp with its CMFB (mongmrc_ota) is simulated from its extracted layout in every filter bench.
+The table is written by tcl/readme_table.tcl from a whole signoff run, the clean-clone CI run of 2026-12-23 (20.8 minutes on 8 cores, exit 0, mongmrc_ota SIGNOFF PASS, mongmrc SIGNOFF OPEN with swing_700k open). The status column says "schematic" for every transistor figure, because the banks and the bias block are schematics. The op-amp with its CMFB (mongmrc_ota) is simulated from its extracted layout in every filter bench.
 
 <!-- results table: written by tcl/readme_table.tcl from the signoff run's spec/table.md -->
 Every figure below comes from one whole signoff run (`make test`) at all five corners. mongmrc_ota is simulated from its extracted layout (capacitance only) and the banks and the bias block from their schematics, which the table's status calls the schematic. The model row compares the SystemVerilog model, with its parameters from block runs at the same corner, against transistor runs of the whole filter. Verdict of that run: OPEN.

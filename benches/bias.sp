@@ -4,7 +4,7 @@ mongmrc_bias block bench: mirror outputs, wake-up, clamp interval and power-down
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 vblock vdd vddb 0
-iref vdd ibsrc 10u
+biref vdd ibsrc i = 10u * (temper + 273.15) / 300.15
 rref vdd ibsrc 10meg
 vref ibsrc ibias 0
 

@@ -12,7 +12,8 @@ vcmsrc cmsrc 0 {vdd / 2}
 rcm cmsrc vcm 1k
 ccm vcm 0 1p
 vrefsup refsup 0 {vdd}
-iref refsup ibias 10u
+* PTAT, as a radio's bias block gives it: 10 uA at 27 C
+biref refsup ibias i = 10u * (temper + 273.15) / 300.15
 rref refsup ibias 10meg
 
 * TRIM CODES

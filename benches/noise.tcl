@@ -7,7 +7,8 @@ proc opamp_noise {name c1 cc load} {
     set lines [list "* mongmrc op-amp noise, $name" \
         ".include [mongmrc::setting HEADER]" ".include [mongmrc::setting NETLIST]" \
         "vsup vdd 0 {vdd}" "vcm vcm 0 {vdd / 2}" \
-        "iib1 vdd ib1 10u" "iib2 vdd ib2 [dict get {section1 16u section2 15u} $name]" \
+        "biib1 vdd ib1 i = 10u * (temper + 273.15) / 300.15" \
+        "biib2 vdd ib2 i = [dict get {section1 16u section2 15u} $name] * (temper + 273.15) / 300.15" \
         "vpd pd 0 0" "vclamp clamp 0 0" \
         "vn xpn xp dc 0 ac 1" \
         "xota vdd 0 xpn xn outp outn mp mn vcm ib1 ib2 pd clamp outp outn mongmrc_ota" \

@@ -29,9 +29,9 @@ rcc0 cc0 tcc_0 1k
 
 * SECTION 1
 vsup1 vdd vdd1 0
-iib1_1 vdd ib1_1 10u
+biib1_1 vdd ib1_1 i = 10u * (temper + 273.15) / 300.15
 rib1_1 vdd ib1_1 1g
-iib2_1 vdd ib2_1 16u
+biib2_1 vdd ib2_1 i = 16u * (temper + 273.15) / 300.15
 rib2_1 vdd ib2_1 1g
 rpd1 low pd1 1k
 rclamp1 low clamp1 1k
@@ -57,9 +57,9 @@ xrln1 eon1 mid 0 sky130_fd_pr__res_high_po w=2.85 l=69
 
 * SECTION 2
 vsup2 vdd vdd2 0
-iib1_2 vdd ib1_2 10u
+biib1_2 vdd ib1_2 i = 10u * (temper + 273.15) / 300.15
 rib1_2 vdd ib1_2 1g
-iib2_2 vdd ib2_2 15u
+biib2_2 vdd ib2_2 i = 15u * (temper + 273.15) / 300.15
 rib2_2 vdd ib2_2 1g
 rpd2 low pd2 1k
 rclamp2 low clamp2 1k

@@ -88,7 +88,7 @@ proc model::opamp_deck {} {
         "vmid mid 0 {vdd / 2}" \
         "vref ref 0 {vdd / 2}" \
         "rvcm ref vcm 1k" \
-        "iref vdd ibias 10u" \
+        "biref vdd ibias i = 10u * (temper + 273.15) / 300.15" \
         "rref vdd ibias 10meg" \
         "rpd low pd 1k" \
         "xbias vdd 0 ibias pd ib1_1 ib2_1 ib1_2 ib2_2 clamp mongmrc_bias"]

@@ -77,17 +77,18 @@ doc/mongmrc_ota_layout.png: build/layout/mongmrc_ota.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # RUNS OUTSIDE CI
-# Six more corners, every corner bench, one corner at a time per bench since
+# Ten more corners, every corner bench, one corner at a time per bench since
 # a bench's runs share a folder. The records keep failures too.
 EXTRA := extra/mongmrc_extra.toml
 CROSSING_BENCHES := trim noise hd3 swing wake loop cmstep
-CROSSING_CORNERS := ff_hot_1v62 ss_cold_1v98 ss_cold_rc_low ff_hot_rc_high ss_hot_rc_typical ff_cold_rc_typical
+CROSSING_CORNERS := ff_hot_1v62 ss_cold_1v98 ss_cold_rc_low ff_hot_rc_high ss_hot_rc_typical ff_cold_rc_typical \
+    tt_cold_rc_high tt_cold_rc_low tt_hot_rc_high tt_hot_rc_low
 
 crossings: netlists
 	rm -rf build/crossings && mkdir -p build/crossings
 	$(MAKE) -j6 $(CROSSING_BENCHES:%=build/crossings/%.txt)
 	{ echo "# Crossing corners"; echo; \
-	  echo "Written by \`make crossings\`: every corner bench at the six crossings that CI leaves out, with mongmrc_ota simulated from its extracted layout and the other cells from their schematics. Each line is one bench at one crossing, as signoff sim printed it. A failed run is recorded as it failed."; \
+	  echo "Written by \`make crossings\`: every corner bench at the ten crossings that CI leaves out, with mongmrc_ota simulated from its extracted layout and the other cells from their schematics. Each line is one bench at one crossing, as signoff sim printed it. A failed run is recorded as it failed."; \
 	  echo; echo '```'; cat $(CROSSING_BENCHES:%=build/crossings/%.txt); echo '```'; } > doc/crossings.md
 
 build/crossings/%.txt:
@@ -96,7 +97,7 @@ build/crossings/%.txt:
 	        || echo "$* $$corner: no result" >> $@; \
 	done
 
-# The model's code table: the model bench at the five corners and the six
+# The model's code table: the model bench at the five corners and the ten
 # crossings, then every code pair through the model at each, with three
 # mismatch draws at tt. It also writes the model's trim-procedure cases.
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot $(CROSSING_CORNERS)

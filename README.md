@@ -190,4 +190,4 @@ Each planted fault is a patch that the signoff run applies to a copy of the proj
 - doc/linearity.md and doc/crossings.md: records of the runs that CI leaves out (`make linearity`, `make crossings`), as they were run.
 - doc/mongmrc_ota_sheet.png and doc/mongmrc_ota_layout.png: the op-amp sheet and its layout, drawn by `make schematic-png` and `make layout-png`.
 
-`make crossings` runs every corner bench at six more crossings (extra/mongmrc_extra.toml): fast and hot at 1.62 V, slow and cold at 1.98 V, slow and cold at 1.62 V with R and C low (the shortest one-shot interval), fast and hot at 1.98 V with R and C high, and slow and fast transistors with typical passives.
+`make crossings` runs every corner bench at ten more crossings (extra/mongmrc_extra.toml): fast and hot at 1.62 V, slow and cold at 1.98 V, slow and cold at 1.62 V with R and C low (the shortest one-shot interval), fast and hot at 1.98 V with R and C high, slow and fast transistors with typical passives, and typical transistors at 1.80 V with R and C both high or both low, at -20 C and at 85 C.

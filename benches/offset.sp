@@ -23,10 +23,10 @@ op
 let vos_mv = (v(outp) - v(outn)) * 1000
 let out1_cm_v = (v(xdut.midp) + v(xdut.midn)) / 2
 let out2_cm_v = (v(outp) + v(outn)) / 2
-let stage1_cm1_v = (v(xdut.xbq1.mp) + v(xdut.xbq1.mn)) / 2
-let stage1_cm2_v = (v(xdut.xbq2.mp) + v(xdut.xbq2.mn)) / 2
-let stage1_diff1_mv = (v(xdut.xbq1.mp) - v(xdut.xbq1.mn)) * 1000
-let stage1_diff2_mv = (v(xdut.xbq2.mp) - v(xdut.xbq2.mn)) * 1000
+let stage1_cm1_v = (v(xdut.xcore.xbq1.mp) + v(xdut.xcore.xbq1.mn)) / 2
+let stage1_cm2_v = (v(xdut.xcore.xbq2.mp) + v(xdut.xcore.xbq2.mn)) / 2
+let stage1_diff1_mv = (v(xdut.xcore.xbq1.mp) - v(xdut.xcore.xbq1.mn)) * 1000
+let stage1_diff2_mv = (v(xdut.xcore.xbq2.mp) - v(xdut.xcore.xbq2.mn)) * 1000
 let supply_ma = -i(vsup) * 1000
 print vos_mv out1_cm_v out2_cm_v stage1_cm1_v stage1_cm2_v stage1_diff1_mv stage1_diff2_mv
 print supply_ma

@@ -14,14 +14,14 @@ xdut vdd 0 inp inn outp outn vcm ibias pd tc1_3 tc1_2 tc1_1 tc1_0 tcc_2 tcc_1 tc
 vsigp sigp 0 {vdd / 2 + 0.1}
 vsign sign 0 {vdd / 2 + 0.1}
 vpdrv pdrv 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
-.save v(outp) v(outn) v(xdut.clamp) v(pd)
+.save v(outp) v(outn) v(xdut.xcore.clamp) v(pd)
 
 .control
 set wr_singlescale
 tran 5n 30u 0 5n
-linearize v(outp) v(outn) v(xdut.clamp) v(pd)
+linearize v(outp) v(outn) v(xdut.xcore.clamp) v(pd)
 let common = (v(outp) + v(outn)) / 2
-let clamp = v(xdut.clamp)
+let clamp = v(xdut.xcore.clamp)
 let power_down = v(pd)
 wrdata wake.txt common clamp power_down
 .endc

@@ -40,12 +40,18 @@ proc mongmrc::main {body} {
 
 # DECKS AND RUNS
 
-proc mongmrc::deck_head {title} {
+# Title, models, cells, the sections and the top level, and the fixture.
+proc mongmrc::deck_includes {title} {
     variable root
     set lines [list "* $title" ".include [setting HEADER]" ".include [setting NETLIST]"]
     foreach file {spice/mongmrc_biquad.spice spice/mongmrc.spice benches/fixture.sp} {
         lappend lines ".include [file join $root $file]"
     }
+    return [join $lines \n]
+}
+
+proc mongmrc::deck_head {title} {
+    set lines [list [deck_includes $title]]
     lappend lines "xdut vdd 0 inp inn outp outn vcm ibias pd tc1_3 tc1_2 tc1_1 tc1_0 tcc_2 tcc_1 tcc_0 mongmrc"
     # The operating point of every code pair fails plain Newton and both gmin
     # ramps and is found by source stepping (the plates behind off bank
@@ -643,4 +649,204 @@ proc mongmrc::loop_margin {rows} {
         set previous $phase
     }
     return $reading
+}
+
+# DEVICES BY THEIR NETS
+
+# Headroom groups of each cell: name, device type, gate net, then the two
+# channel nets in either order. The bias block's reference and sink are
+# self-cascode stacks whose long lower device sits in triode by design, so
+# each stack is judged on its upper device. The clamp's replica sink carries
+# current only while the clamp is held and is left out.
+namespace eval mongmrc {
+    variable headroom_groups {
+        mongmrc_ota {
+            {tail nfet ib1 tail vss}
+            {{stage-2 sinks} nfet ib2 outp|outn vss}
+            {{stage-1 loads} pfet cmi gp|gn lsp|lsn}
+            {{CMFB tails} nfet ib1 {x1[._]tail[pn]} vss}
+        }
+        mongmrc_bias {
+            {{PMOS mirror outputs} pfet pb {ib[12]_[12]} vdd}
+            {{reference stack} nfet ibias ibias na}
+            {{sink stack} nfet ibias pb nb}
+        }
+    }
+}
+
+# Logical lines of a SPICE netlist, lower case as ngspice reads it, with
+# continuations joined and comments dropped.
+proc mongmrc::netlist_lines {text} {
+    set lines {}
+    foreach line [split [string tolower $text] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "netlist starts with a continuation line"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            continue
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Names on an instance or .subckt line ahead of its first name=value.
+proc mongmrc::line_names {line} {
+    if {[regexp -indices {\s[^\s=]+\s*=} $line where]} {
+        set line [string range $line 0 [lindex $where 0]]
+    }
+    return [regexp -all -inline {\S+} $line]
+}
+
+# Subcircuits as name -> {ports LIST instances {{NAME NODES CELL} ...}}.
+# Only subcircuit calls are kept, since the kit's devices are subcircuits.
+proc mongmrc::subcircuits {text} {
+    set cells {}
+    set current ""
+    foreach line [netlist_lines $text] {
+        set names [line_names $line]
+        switch -glob -- [lindex $names 0] {
+            .subckt {
+                if {$current ne ""} {
+                    error "subcircuit [lindex $names 1] opens inside $current"
+                }
+                set current [lindex $names 1]
+                if {[dict exists $cells $current]} {
+                    error "subcircuit $current is defined twice"
+                }
+                dict set cells $current [dict create ports [lrange $names 2 end] instances {}]
+            }
+            .ends {
+                if {$current eq ""} {
+                    error ".ends outside a subcircuit"
+                }
+                set current ""
+            }
+            x* {
+                if {$current eq ""} continue
+                if {[llength $names] < 3} {
+                    error "short instance line in $current: $line"
+                }
+                dict with cells $current {
+                    lappend instances [list [lindex $names 0] [lrange $names 1 end-1] [lindex $names end]]
+                }
+            }
+        }
+    }
+    if {$current ne ""} {
+        error "subcircuit $current has no .ends"
+    }
+    return $cells
+}
+
+# The kit's MOS devices under one subcircuit, its children flattened. Each is
+# a dict of type (nfet or pfet), model, the nets d, g, s and b, and instance,
+# the ngspice name below the subcircuit (x1.xm3.msky130_fd_pr__nfet_01v8).
+# A child's own nets carry its path (x1.tailp); an extracted cell has them
+# flat already (x1_tailp).
+proc mongmrc::mos_devices {text top} {
+    set cells [subcircuits $text]
+    if {![dict exists $cells $top]} {
+        error "the netlist holds no subcircuit $top"
+    }
+    return [flatten_mos $cells $top {} ""]
+}
+
+proc mongmrc::flatten_mos {cells cell nets prefix} {
+    set devices {}
+    foreach instance [dict get $cells $cell instances] {
+        lassign $instance name nodes child
+        set mapped {}
+        foreach node $nodes {
+            if {[dict exists $nets $node]} {
+                lappend mapped [dict get $nets $node]
+            } else {
+                lappend mapped $prefix$node
+            }
+        }
+        if {[regexp {^sky130_fd_pr__([np]fet)_} $child -> type]} {
+            if {[llength $mapped] != 4} {
+                error "$prefix$name has [llength $mapped] nets, not 4"
+            }
+            lassign $mapped d g s b
+            lappend devices [dict create type $type model $child d $d g $g s $s b $b \
+                instance $prefix$name.m$child]
+        } elseif {[dict exists $cells $child]} {
+            set ports [dict get $cells $child ports]
+            if {[llength $ports] != [llength $mapped]} {
+                error "$prefix$name gives $child [llength $mapped] nets for [llength $ports] ports"
+            }
+            set inner {}
+            foreach port $ports net $mapped {
+                dict set inner $port $net
+            }
+            lappend devices {*}[flatten_mos $cells $child $inner $prefix$name.]
+        }
+    }
+    return $devices
+}
+
+# Devices of each group. A group is a list of name, type, gate net and the
+# two channel nets, each a regular expression for the whole net name. The
+# channel nets match in either order, because extraction names drain and
+# source freely. A group that finds no device is an error.
+proc mongmrc::device_groups {devices groups} {
+    set found {}
+    foreach group $groups {
+        lassign $group name type gate first second
+        set members {}
+        foreach device $devices {
+            if {[dict get $device type] ne $type} continue
+            if {![regexp "^(?:$gate)\$" [dict get $device g]]} continue
+            set d [dict get $device d]
+            set s [dict get $device s]
+            if {([regexp "^(?:$first)\$" $d] && [regexp "^(?:$second)\$" $s])
+                || ([regexp "^(?:$first)\$" $s] && [regexp "^(?:$second)\$" $d])} {
+                lappend members $device
+            }
+        }
+        if {[llength $members] == 0} {
+            error "no device found for $name ($type, gate $gate, channel $first and $second)"
+        }
+        dict set found $name $members
+    }
+    return $found
+}
+
+# Smallest |Vds| - Vdsat in each group and over all of them. Readings are
+# rows of group, device, vds and vdsat in volts. Returns a dict of groups,
+# each with the margin, vds and vdsat of its worst device, and the overall
+# worst with its group.
+proc mongmrc::headroom {readings} {
+    if {[llength $readings] == 0} {
+        error "no device readings"
+    }
+    set groups {}
+    set worst ""
+    foreach reading $readings {
+        if {[llength $reading] != 4} {
+            error "device reading needs group, device, vds and vdsat: $reading"
+        }
+        lassign $reading group device vds vdsat
+        foreach value [list $vds $vdsat] {
+            if {![string is double -strict $value] || $value != $value || abs($value) > 1e3} {
+                error "reading of $device is not a voltage: $value"
+            }
+        }
+        if {$vdsat <= 0} {
+            error "vdsat of $device is $vdsat"
+        }
+        set margin [expr {abs($vds) - $vdsat}]
+        set entry [dict create margin $margin device $device vds $vds vdsat $vdsat]
+        if {![dict exists $groups $group] || $margin < [dict get $groups $group margin]} {
+            dict set groups $group $entry
+        }
+        if {$worst eq "" || $margin < [dict get $worst margin]} {
+            set worst [dict merge $entry [dict create group $group]]
+        }
+    }
+    return [dict create groups $groups worst $worst]
 }

@@ -5,7 +5,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tcl mongmrc.tcl]
 
 # KNOWN LOOPS
-# Common-mode injection as in benches/loop.sp, on two controlled-source
+# Common-mode injection as in benches/loop.tcl, on two controlled-source
 # paths from the join to the drains: a negative one of 200 through poles at
 # 1 kHz and 300 kHz from the sense inputs, and a positive one of 6 through a
 # pole at 200 Hz straight from the join. Both sides of the break carry 10 kohm,

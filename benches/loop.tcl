@@ -175,7 +175,7 @@ proc slurp {file} {
     return $text
 }
 
-# Operating point of the product with the reference 1.3 times its own
+# Operating point of the macro with the reference 1.3 times its own
 # (a second PTAT source of 3 uA at 27 C beside the fixture's) and both inputs
 # 0.1 V below vcm. Returns rows of group, device, vds and vdsat.
 proc headroom_readings {placements} {

@@ -110,6 +110,25 @@ model-table: netlists layout
 build/model_table/%.txt:
 	signoff sim $(EXTRA) model --corner $* --out build/model_table/$* > $@ 2>&1 || { tail -5 $@; exit 1; }
 
+# The trim map: the full trim sweep from -20 to 85 C in 15 C steps and at
+# 27 C, at four conditions (extra/trim_map.toml), one run folder a point.
+# MAP_CONDITIONS and MAP_TEMPS narrow it to fewer points.
+MAP := extra/trim_map.toml
+MAP_CONDITIONS ?= ss_rc_high_1v62 ff_rc_low_1v98 tt_rc_typical tt_rc_high
+MAP_TEMPS ?= -20 -5 10 25 40 55 70 85 27
+MAP_POINTS := $(foreach condition,$(MAP_CONDITIONS),$(foreach temp,$(MAP_TEMPS),$(condition)_$(subst -,m,$(temp))c))
+
+.PHONY: trim-map
+trim-map: netlists layout
+	command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	rm -rf build/trim_map && mkdir -p build/trim_map
+	$(MAKE) -j6 $(MAP_POINTS:%=build/trim_map/%.txt)
+	tclsh tcl/trim_map.tcl -config $(MAP) -points "$(MAP_POINTS)" -runs build/trim_map \
+	    -out doc/trim_map.md -plot doc/plots/trim_map.png -work build/trim_map/plot
+
+build/trim_map/%.txt:
+	signoff sim $(MAP) trim --corner $* --out build/trim_map/$* > $@ 2>&1 || echo "trim $*: signoff sim failed" >> $@
+
 # The largest linear input against frequency, typical corner.
 linearity: netlists
 	mkdir -p build/extra

@@ -56,7 +56,7 @@ The run behind this table is a clean-clone CI run (`.ci/run` with an empty HOME 
 
 Each section is an inverting Active-Gm-RC biquad with R1 = R2 = 8 kohm (res_high_po), C1 floating between the op-amp inputs and the Miller capacitors of the op-amp as the second integrating element. The op-amp's output resistance into R2 and the next stage is part of the design, so the sections are sized from the in-circuit relations, with k = 1 + Zo*sum(G) and the right-half-plane zero of R2 at gm2*R*wu.
 
-The op-amp is a two-stage Miller amplifier. The sizing figures in this paragraph come from block runs of the op-amp at tt on the schematic. Its nfet_01v8_lvt input pair (44/3) runs at gm/Id near 9.5 with gm1 = 0.73 mS on a 151 uA tail, so that stage 1 can steer the Miller current high in the band. The pfet_01v8_lvt loads (160/1 with 3.3 kohm source degeneration, Gm near 0.32*gm1) take their gates from the CMFB, which senses the outputs through two 200 kohm resistors, so one common-mode loop runs through both stages. The sense inputs are ports of their own (sensep, sensen), which the section joins to the outputs, so that a bench can break the whole common-mode loop at the op-amp outputs. The CMFB pair has a split tail with 22 kohm between its sources, which lowers its transconductance about 2.5 times and puts the common-mode crossing well below the pole of the CMFB diode node that drives the load gates. Stage 2 is a pfet_01v8_lvt common source (160/1) on nfet_01v8 mirror sinks of 160 uA per side in section 1 and 150 uA in section 2, behind a pfet_01v8 power-down header. A res_high_po nulling resistor sits between each stage-1 output and its Miller bank.
+The op-amp is a two-stage Miller amplifier. The sizing figures in this paragraph come from block runs of the op-amp at tt on the schematic. Its nfet_01v8_lvt input pair (44/3) runs at gm/Id near 9.5 with gm1 = 0.73 mS on a 151 uA tail, so that stage 1 can steer the Miller current high in the band. The pfet_01v8_lvt loads (160/1 with 3.3 kohm source degeneration, Gm near 0.32*gm1) take their gates from the CMFB, which senses the outputs through two 200 kohm resistors, so one common-mode loop runs through both stages. The sense inputs are ports of their own (sensep, sensen), which the top level joins to the outputs, so that a bench can break the whole common-mode loop at the op-amp outputs. The CMFB pair has a split tail with 22 kohm between its sources, which lowers its transconductance about 2.5 times and puts the common-mode crossing well below the pole of the CMFB diode node that drives the load gates. Stage 2 is a pfet_01v8_lvt common source (160/1) on nfet_01v8 mirror sinks of 160 uA per side in section 1 and 150 uA in section 2, behind a pfet_01v8 power-down header. A res_high_po nulling resistor sits between each stage-1 output and its Miller bank.
 
 The C1 banks are a fixed part plus four binary MIM units behind transmission gates, and the Miller banks a fixed part plus three binary units switched on the stage-1 side. The Miller bank sets the corner and the C1 bank the shape. By the kit's MIM area model at tt, the Miller units span 1.97 (section 1) and 1.92 (section 2) from code 0 to code 7, with every MIM device at most 30 um a side. In the trim bench of the run under Results (five corners, op-amp extracted), the lowest well-shaped corner is 0.962 MHz at ff_cold and the highest 1.044 MHz at ss_hot, and trim brings every corner within 4.5% (doc/trim_table.md). In the make crossings run (op-amp extracted) the reach falls short of 0.97 or 1.03 MHz, though both still trim within 5% (doc/crossings.md, pending list).
 
@@ -101,8 +101,9 @@ The specification's HD3 row holds at 100 kHz. The 700 kHz row (swing_700k, at mo
 | mongmrc_c1bank1, mongmrc_c1bank2 | xschem | fixed plus 4-bit MIM bank with transmission gates, floating between the op-amp inputs |
 | mongmrc_ccbank1, mongmrc_ccbank2 | xschem | fixed plus 3-bit Miller bank, switched on the stage-1 side |
 | mongmrc_bias | xschem/mongmrc_bias.sch | reference mirror, per-section currents, power-down switches, clamp one-shot and replica |
-| mongmrc_biquad1, mongmrc_biquad2 | spice/mongmrc_biquad.spice | one section each: op-amp, R1, R2, both banks, estimated wire loads |
-| mongmrc | spice/mongmrc.spice | the macro: bias and both sections |
+| mongmrc_biquad1, mongmrc_biquad2 | spice/mongmrc_biquad.spice | one section each: op-amp, R1, R2, both banks, estimated wire loads, with the stage-2 drains, the join of R2 and the next stage, and the sense inputs as ports of their own |
+| mongmrc_core | spice/mongmrc.spice | bias, both sections and the wire loads between them, with each section's drains, join and sense apart for the loop bench |
+| mongmrc | spice/mongmrc.spice | the macro: mongmrc_core with drain, join and sense of each section on one net |
 | mongmrc (model) | model/mongmrc.sv | real-number SystemVerilog model of both sections, run in Icarus, with its testbench model/mongmrc_tb.sv |
 
 ## Benches
@@ -121,7 +122,7 @@ Every bench drives the filter through 50 ohm per side with real edges, feeds vcm
 | wake | pd released at tc1 = 15 and tcc = 7 with the input common mode 0.1 V high | t_wake_us, clamp_us |
 | pd | pd raised during a 0.8 Vppd tone, vdd current averaged 20 to 50 us later | ipd_ua |
 | power | no signal | power_mw |
-| loop | the op-amp's own gain in the closed sections at every Miller code, the whole common-mode loop by double injection between the stage-2 drains and the join of sense, R2 and the next stage at Miller codes 0 and 7, the inner loop through R2 and the tail with the sense held, operating points | pm_dm_deg, pm_cm_deg, cm_inner, wu1_mhz, wu2_mhz |
+| loop | on mongmrc_core: the op-amp's own gain in the closed sections at every Miller code, the whole common-mode loop by double injection between the stage-2 drains and the join of sense, R2 and the next stage at Miller codes 0 and 7, the inner loop through R2 and the tail with the sense held, operating points. Then, on mongmrc with the reference 1.3 times and both inputs 0.1 V below vcm, the smallest Vds - Vdsat of the op-amp tails, sinks, loads and CMFB tails and of the bias mirrors | pm_dm_deg, pm_cm_deg, cm_inner, wu1_mhz, wu2_mhz, headroom_mv |
 | cmstep | trimmed and active, the input common mode steps by 0.1 V and back, then vcm by 50 mV | t_cm_us, cm_excursion_mv |
 | offset | operating point, 30 mismatch samples | vos_mv, stage common modes and stage-2 currents |
 | ota | the op-amp alone in each section's network and load with the real banks at Miller codes 0, 3 and 7 (also the bench of signoff/mongmrc_ota.toml) | pm_deg, wu, Zo and margin per section at code 3, a0_db |
@@ -164,6 +165,7 @@ The project needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog 13, Tc
 make ac      # the filter's main bench: AC at nominal codes, typical corner
 make test    # measurement tests, the op-amp's and the filter's signoff at all five corners, then the pending list
 make model-test  # the model's testbench
+make trim-map    # the trim map outside CI, 36 full trim sweeps
 ```
 
 `make bench BENCH=trim CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs what it needs and calls `make test`.
@@ -188,6 +190,7 @@ Each planted fault is a patch that the signoff run applies to a copy of the proj
 - doc/trim_table.md: the trim codes and reach per corner, written by `make trim-table` from the last whole run.
 - doc/model_code_table.md: the model's -3 dB frequency at all 128 code pairs at every corner and crossing, and at three mismatch draws at tt, with the full sweep's and the trim procedure's picks, written by `make model-table`. The same target writes the model's trim-procedure cases into tests/cases/trim_tables. make linearity stays on transistors, since the model has no slew limit.
 - doc/linearity.md and doc/crossings.md: records of the runs that CI leaves out (`make linearity`, `make crossings`), as they were run.
+- doc/trim_map.md and doc/plots/trim_map.png: the trim map, written by `make trim-map` outside CI. The trim bench sweeps all 128 code pairs from -20 to 85 C in 15 C steps and at 27 C, at four conditions (extra/trim_map.toml): ss with R and C high at 1.62 V, ff with R and C low at 1.98 V, tt at 1.80 V, and tt with R and C high at 1.80 V. Each condition gets the codes picked at each temperature, the trimmed corner, and the corner of a part trimmed at 27 C. `make trim-map MAP_TEMPS="25 27" MAP_CONDITIONS=tt_rc_typical` runs fewer points. The whole map has not been run yet, so neither file exists.
 - doc/mongmrc_ota_sheet.png and doc/mongmrc_ota_layout.png: the op-amp sheet and its layout, drawn by `make schematic-png` and `make layout-png`.
 
-`make crossings` runs every corner bench at ten more crossings (extra/mongmrc_extra.toml): fast and hot at 1.62 V, slow and cold at 1.98 V, slow and cold at 1.62 V with R and C low (the shortest one-shot interval), fast and hot at 1.98 V with R and C high, slow and fast transistors with typical passives, and typical transistors at 1.80 V with R and C both high or both low, at -20 C and at 85 C.
+`make crossings` runs every corner bench at ten more crossings (extra/mongmrc_extra.toml): fast and hot at 1.62 V, slow and cold at 1.98 V, slow and cold at 1.62 V with R and C low (the shortest one-shot interval), fast and hot at 1.98 V with R and C high, slow and fast transistors with typical passives, and typical transistors at 1.80 V with R and C both high or both low, at -20 C and at 85 C. The four typical crossings have not been run yet, so doc/crossings.md covers the first six.

@@ -77,17 +77,18 @@ doc/mongmrc_ota_layout.png: build/layout/mongmrc_ota.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # RUNS OUTSIDE CI
-# Six more corners, every corner bench, one corner at a time per bench since
+# Ten more corners, every corner bench, one corner at a time per bench since
 # a bench's runs share a folder. The records keep failures too.
 EXTRA := extra/mongmrc_extra.toml
 CROSSING_BENCHES := trim noise hd3 swing wake loop cmstep
-CROSSING_CORNERS := ff_hot_1v62 ss_cold_1v98 ss_cold_rc_low ff_hot_rc_high ss_hot_rc_typical ff_cold_rc_typical
+CROSSING_CORNERS := ff_hot_1v62 ss_cold_1v98 ss_cold_rc_low ff_hot_rc_high ss_hot_rc_typical ff_cold_rc_typical \
+    tt_cold_rc_high tt_cold_rc_low tt_hot_rc_high tt_hot_rc_low
 
 crossings: netlists
 	rm -rf build/crossings && mkdir -p build/crossings
 	$(MAKE) -j6 $(CROSSING_BENCHES:%=build/crossings/%.txt)
 	{ echo "# Crossing corners"; echo; \
-	  echo "Written by \`make crossings\`: every corner bench at the six crossings that CI leaves out, with mongmrc_ota simulated from its extracted layout and the other cells from their schematics. Each line is one bench at one crossing, as signoff sim printed it. A failed run is recorded as it failed."; \
+	  echo "Written by \`make crossings\`: every corner bench at the ten crossings that CI leaves out, with mongmrc_ota simulated from its extracted layout and the other cells from their schematics. Each line is one bench at one crossing, as signoff sim printed it. A failed run is recorded as it failed."; \
 	  echo; echo '```'; cat $(CROSSING_BENCHES:%=build/crossings/%.txt); echo '```'; } > doc/crossings.md
 
 build/crossings/%.txt:
@@ -96,7 +97,7 @@ build/crossings/%.txt:
 	        || echo "$* $$corner: no result" >> $@; \
 	done
 
-# The model's code table: the model bench at the five corners and the six
+# The model's code table: the model bench at the five corners and the ten
 # crossings, then every code pair through the model at each, with three
 # mismatch draws at tt. It also writes the model's trim-procedure cases.
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot $(CROSSING_CORNERS)
@@ -108,6 +109,25 @@ model-table: netlists layout
 
 build/model_table/%.txt:
 	signoff sim $(EXTRA) model --corner $* --out build/model_table/$* > $@ 2>&1 || { tail -5 $@; exit 1; }
+
+# The trim map: the full trim sweep from -20 to 85 C in 15 C steps and at
+# 27 C, at four conditions (extra/trim_map.toml), one run folder a point.
+# MAP_CONDITIONS and MAP_TEMPS narrow it to fewer points.
+MAP := extra/trim_map.toml
+MAP_CONDITIONS ?= ss_rc_high_1v62 ff_rc_low_1v98 tt_rc_typical tt_rc_high
+MAP_TEMPS ?= -20 -5 10 25 40 55 70 85 27
+MAP_POINTS := $(foreach condition,$(MAP_CONDITIONS),$(foreach temp,$(MAP_TEMPS),$(condition)_$(subst -,m,$(temp))c))
+
+.PHONY: trim-map
+trim-map: netlists layout
+	command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	rm -rf build/trim_map && mkdir -p build/trim_map
+	$(MAKE) -j6 $(MAP_POINTS:%=build/trim_map/%.txt)
+	tclsh tcl/trim_map.tcl -config $(MAP) -points "$(MAP_POINTS)" -runs build/trim_map \
+	    -out doc/trim_map.md -plot doc/plots/trim_map.png -work build/trim_map/plot
+
+build/trim_map/%.txt:
+	signoff sim $(MAP) trim --corner $* --out build/trim_map/$* > $@ 2>&1 || echo "trim $*: signoff sim failed" >> $@
 
 # The largest linear input against frequency, typical corner.
 linearity: netlists

@@ -52,12 +52,13 @@ spiceprefix=X}
 T {lvt for headroom at vcm 0.81 V} 100 -260 0 1 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -300 0 1 {name=M2
 L=1
-W=20
-nf=2
+W=60
+nf=6
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-T {matches M1} 540 -260 0 0 0.20 0.20 {}
+T {3 x M1: the sense side carries a quarter of the tail,
+so the loads reach 4 x their working current on slew} 540 -260 0 0 0.20 0.20 {}
 N 520 -300 660 -300 {lab=vcm}
 N 320 -270 320 -180 {lab=tailp}
 N 480 -270 480 -180 {lab=tailn}
@@ -67,31 +68,31 @@ C {lab_wire.sym} 320 -250 0 0 {name=l6 sig_type=std_logic lab=tailp}
 C {lab_wire.sym} 480 -250 0 1 {name=l15 sig_type=std_logic lab=tailn}
 C {sky130_fd_pr/res_high_po.sym} 400 -225 3 0 {name=R5
 W=1.41
-L=96
+L=24
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {22k degeneration, CMFB gm 2.5 times lower,
-common-mode crossing below the cmo pole} 540 -215 0 0 0.20 0.20 {}
+T {5.5k degeneration, common-mode crossing
+below the cmo pole} 540 -215 0 0 0.20 0.20 {}
 N 320 -225 370 -225 {lab=tailp}
 N 430 -225 480 -225 {lab=tailn}
 C {lab_pin.sym} 400 -205 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=M3
 L=1
-W=20
-nf=2
+W=40
+nf=4
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-T {1 x ib1 = 10 uA per side} 100 -110 0 1 0.20 0.20 {}
+T {1 x ib1 = 10 uA} 100 -110 0 1 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -150 0 1 {name=M6
 L=1
-W=20
-nf=2
+W=120
+nf=12
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-T {matches M3} 540 -110 0 0 0.20 0.20 {}
+T {3 x ib1 = 30 uA} 540 -110 0 0 0.20 0.20 {}
 N 320 -120 320 0 {lab=vss}
 N 480 -120 480 0 {lab=vss}
 N -340 -150 280 -150 {lab=nbias}
@@ -101,19 +102,19 @@ C {lab_pin.sym} 480 -150 0 0 {name=l18 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -500 0 0 {name=M4
 L=1
-W=20
-nf=2
+W=40
+nf=4
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-T {1/8 of a stage-1 load} 100 -560 0 1 0.20 0.20 {}
+T {1/4 of a stage-1 load} 100 -560 0 1 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po.sym} 320 -600 0 0 {name=R3
 W=1.41
-L=113.6
+L=56.8
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {8 x load degeneration} 100 -620 0 1 0.20 0.20 {}
+T {4 x load degeneration} 100 -620 0 1 0.20 0.20 {}
 N 320 -630 320 -700 {lab=vdd}
 N 320 -570 320 -530 {lab=src1}
 N 320 -470 320 -330 {lab=cmo}
@@ -125,19 +126,19 @@ C {lab_pin.sym} 320 -500 0 1 {name=l9 lab=vdd}
 C {lab_wire.sym} 320 -550 0 1 {name=l10 sig_type=std_logic lab=src1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -500 0 1 {name=M5
 L=1
-W=20
-nf=2
+W=120
+nf=12
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-T {matches M4} 540 -560 0 0 0.20 0.20 {}
+T {3 x M4} 540 -560 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po.sym} 480 -600 0 0 {name=R4
 W=1.41
-L=113.6
+L=18.9
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {matches R3} 540 -620 0 0 0.20 0.20 {}
+T {R3 / 3} 540 -620 0 0 0.20 0.20 {}
 N 480 -630 480 -700 {lab=vdd}
 N 480 -570 480 -530 {lab=src2}
 N 480 -470 480 -330 {lab=cmx}

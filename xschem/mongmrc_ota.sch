@@ -8,7 +8,7 @@ E {}
 T {STAGE 1 AND STAGE 2} 0 -1560 0 0 0.40 0.40 {}
 T {COMMON-MODE FEEDBACK} 2100 -1560 0 0 0.40 0.40 {}
 T {POWER DOWN} 2100 -860 0 0 0.40 0.40 {}
-T {CLAMP AND REPLICA} 2100 -500 0 0 0.40 0.40 {}
+T {CLAMP} 2100 -500 0 0 0.40 0.40 {}
 T {In power-down each stage-2 gate is tied to its own output, not to vdd, and the header alone holds stage 2 off.
 Cc then keeps close to its working charge, so release kicks the outputs up a little instead of down by a volt.} 2100 -820 0 0 0.20 0.20 {}
 C {iopin.sym} -100 -1400 0 1 {name=p1 lab=vdd}
@@ -31,12 +31,12 @@ N -100 0 3300 0 {lab=vss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 760 -150 0 0 {name=M1
 L=1
-W=20
-nf=2
+W=40
+nf=4
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-T {ib1 diode, 0.5 uA/sq} 560 -90 0 0 0.20 0.20 {}
+T {ib1 diode, 0.25 uA/sq} 560 -90 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 -150 0 0 {name=M2
 L=1
 W=320
@@ -44,8 +44,8 @@ nf=32
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-T {16 x ib1, about 150 uA,
-0.5 uA/sq stays saturated at ss_cold} 1040 -130 0 0 0.20 0.20 {}
+T {8 x ib1, 80 uA at 27 C,
+Vdsat 80 mV at ss_hot with the reference 1.3 x} 1040 -130 0 0 0.20 0.20 {}
 N 780 -180 780 -220 {lab=ib1}
 N 740 -150 720 -150 {lab=ib1}
 N 720 -150 720 -220 {lab=ib1}
@@ -57,18 +57,18 @@ N 1000 -120 1000 0 {lab=vss}
 C {lab_pin.sym} 780 -150 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 1000 -150 0 1 {name=l2 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 -350 0 0 {name=M3
-L=3
-W=44
-nf=4
+L=2
+W=66
+nf=6
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-T {gm/Id 9.5, gm1 0.73 mS,
-steers the Miller current at 700 kHz} 540 -420 0 0 0.20 0.20 {}
+T {gm/Id 17, gm1 0.65 mS: low Vgs leaves the tail
+room at ss_hot, enough Vov for HD3 at ff_cold} 540 -420 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 -350 0 1 {name=M4
-L=3
-W=44
-nf=4
+L=2
+W=66
+nf=6
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -90,7 +90,7 @@ nf=16
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-T {8 x the CMFB replica, 75 uA} 540 -1060 0 0 0.20 0.20 {}
+T {4 x the CMFB diode, 40 uA} 540 -1060 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -1050 0 0 {name=M6
 L=1
 W=160
@@ -406,91 +406,3 @@ C {lab_pin.sym} 2560 -350 0 0 {name=l69 lab=clampb}
 C {lab_pin.sym} 2560 -210 0 0 {name=l70 lab=clamp}
 C {lab_pin.sym} 2600 -350 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 2600 -210 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2740 -350 0 0 {name=M31
-L=0.35
-W=8
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X}
-T {replica to mp} 2720 -430 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 -210 0 0 {name=M30
-L=0.15
-W=4
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-N 2760 -320 2760 -240 {lab=mp}
-N 2760 -180 2800 -180 {lab=rep}
-N 2800 -180 2800 -460 {lab=rep}
-N 2800 -380 2760 -380 {lab=rep}
-C {lab_wire.sym} 2760 -290 0 1 {name=l73 sig_type=std_logic lab=mp}
-C {lab_pin.sym} 2720 -350 0 0 {name=l74 lab=clampb}
-C {lab_pin.sym} 2720 -210 0 0 {name=l75 lab=clamp}
-C {lab_pin.sym} 2760 -350 0 1 {name=l76 lab=vdd}
-C {lab_pin.sym} 2760 -210 0 1 {name=l77 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -350 0 0 {name=M33
-L=0.35
-W=8
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X}
-T {replica to mn} 2880 -430 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -210 0 0 {name=M32
-L=0.15
-W=4
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-N 2920 -320 2920 -240 {lab=mn}
-N 2920 -180 2960 -180 {lab=rep}
-N 2960 -180 2960 -460 {lab=rep}
-N 2960 -380 2920 -380 {lab=rep}
-N 2800 -460 3120 -460 {lab=rep}
-C {lab_wire.sym} 2920 -290 0 1 {name=l78 sig_type=std_logic lab=mn}
-C {lab_pin.sym} 2880 -350 0 0 {name=l79 lab=clampb}
-C {lab_pin.sym} 2880 -210 0 0 {name=l80 lab=clamp}
-C {lab_pin.sym} 2920 -350 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 2920 -210 0 1 {name=l82 lab=vss}
-
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -700 0 0 {name=M27
-L=1
-W=16
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X}
-T {stage-2 replica, 1/10 of M8} 3140 -740 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -400 0 0 {name=M28
-L=0.5
-W=2
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-T {replica enable} 3140 -420 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -250 0 0 {name=M29
-L=1
-W=8
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-T {1 x ib2} 3140 -270 0 0 0.20 0.20 {}
-N 3120 -670 3120 -430 {lab=rep}
-N 3080 -700 3060 -700 {lab=rep}
-N 3060 -700 3060 -640 {lab=rep}
-N 3060 -640 3120 -640 {lab=rep}
-N 3120 -370 3120 -280 {lab=repsink}
-N 3120 -220 3120 0 {lab=vss}
-C {lab_wire.sym} 3120 -550 0 0 {name=l83 sig_type=std_logic lab=rep}
-C {lab_wire.sym} 3120 -330 0 0 {name=l84 sig_type=std_logic lab=repsink}
-C {lab_pin.sym} 3120 -730 0 1 {name=l85 lab=head}
-C {lab_pin.sym} 3120 -700 0 1 {name=l86 lab=vdd}
-C {lab_pin.sym} 3080 -400 0 0 {name=l87 lab=clamp}
-C {lab_pin.sym} 3120 -400 0 1 {name=l88 lab=vss}
-C {lab_pin.sym} 3080 -250 0 0 {name=l89 lab=ib2}
-C {lab_pin.sym} 3120 -250 0 1 {name=l90 lab=vss}

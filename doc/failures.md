@@ -108,3 +108,18 @@ make crossings with the extracted op-amp gave 5.62 us of wake-up at ff_hot_rc_hi
 2. Replica sink M29 at 6 um instead of 8 um, schematic op-amp: 5.50 us.
 3. Both, schematic op-amp: 4.68 us.
 The design as built keeps R5 at 96 um. The first attempt meets the crossing by 0.2 us and would take most of the common-mode margin, and it needs the whole crossing record and signoff run again.
+
+## Tail in triode at ss_hot with a high reference and a low input common mode
+With the reference 1.3 times its PTAT value at ss_hot and the inputs at vcm - 0.1 V, section 1's virtual ground sits near 0.76 V. The input pair at gm/Id 9.5 (44/3 on a 151 uA tail) needed 0.71 V of Vgs there, so the tail had 29 mV against a Vdsat of 102 mV. Section 2's tail went to 6 mV, its CMFB tail followed, and the outputs settled at 0.43 V instead of vcm. The pair was first made 132/2 on an 80 uA tail (gm/Id near 18): the tail then kept 111 mV above Vdsat.
+
+## HD3 of -48.6 dBc at ff_cold with the gm/Id 18 pair
+The 132/2 pair met the headroom but gave -48.6 dBc of HD3 at ff_cold against -50, and 20% more stage-2 current changed nothing (-48.8 dBc). Runs with one section's op-amp swapped for the old one placed it in section 2, whose pair carries the larger vx = vout*w/wu: the new op-amp in section 1 alone gave -61.3 dBc, in section 2 alone -48.9 dBc. Headroom and HD3 pull gm/Id in opposite directions, about 18 mV of tail margin for 3 dB of HD3 (132/2: 117 mV and -48.6 dBc, 88/2: 94 mV and -51.1 dBc, 66/2: 76 mV and -53.9 dBc). The pair is now 66/2, and the tail 320/1 off a 40/1 ib1 diode runs at half the current density, which takes its Vdsat from 102 to 82 mV. The tail keeps 96 mV and HD3 is -54.0 dBc at ff_cold.
+
+## Slow common-mode recovery with narrower loads
+Halving the stage-1 loads for the 80 uA tail (80/1 with 6.6k) took wake-up at tt from 2.6 to 4.7 us and at fast, hot, R and C high to 11.4 us. At release the outputs jump to vdd - Vsg2, because in power-down the stage-2 gates are tied to the outputs and the Miller capacitors hold no charge, and the loop must then charge Cc by vdd/2 - Vsg2 (0.48 V at that crossing). The loads' degeneration drop capped their current near 62 uA against 48 uA of pair current, so the outputs slewed back at 80 mV/us. The loads stay 160/1 with 3.3k, and the CMFB diodes and tails were rescaled instead.
+
+## Clamp replica held nothing
+With the replica devices taken out of a schematic copy, wake-up was 3.114 us at tt and 4.594 us at the crossing above, against 3.114 and 4.599 us with them. The replica diode's 1/gm was too weak against the stage-1 currents, so the CMFB moved mp and mn through it and the common-mode loop was already closed during the clamp. The replica and its switches are gone, and the clamp shorts outp to outn and mp to mn only.
+
+## Common-mode slew of the symmetric CMFB
+At balance a symmetric CMFB pair gives each side half its tail, so the loads can reach twice their working current and no more, and the outputs slew back after release at the pair current over Cc. The sense side of the pair now takes a quarter of the tail (M2 and its tail three times M1's), so the loads reach four times their working current. The cmo diode became 40/1 with 56.8 um, which halves the impedance of the node that drives the load gates and moves its pole up, so R5 could drop from 96 to 24 um. Wake-up at the crossing fell from 4.6 to 2.8 us, with 70.2 deg of common-mode margin at ff_hot (schematic runs at the re-sized op-amp, nominal banks).

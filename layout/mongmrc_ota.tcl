@@ -153,9 +153,9 @@ proc res_pad {name end} {
 
 # BUS
 
-# One metal 3 riser per net, right of the transistors. hook refuses a metal 2 line that would short another net's line.
-set bus_nets {vcm inp inn tail tailp tailn ib1 ib2 repsink rep pd pdb clamp clampb cmi cmx head outp outn avg mp gp gn mn vdd}
-set bus_x0 69.0
+# One metal 3 riser per net, right of the transistors. claim refuses a metal 2 line that would short another net's line.
+set bus_nets {vcm inp inn tail tailp tailn ib1 ib2 pd pdb clamp clampb cmi cmx outp outn avg mp gp gn mn vdd}
+set bus_x0 71.5
 set bus_pitch 1.2
 set hooks {}
 set span [dict create]
@@ -167,19 +167,24 @@ proc riser_x {net} {
     return [expr {$bus_x0 + $index * $bus_pitch}]
 }
 
-proc hook {net y x} {
-    global hooks span
-    set riser [riser_x $net]
-    set lo [expr {min($x, $riser)}]
-    set hi [expr {max($x, $riser)}]
+proc claim {net y x1 x2} {
+    global hooks
+    set lo [expr {min($x1, $x2)}]
+    set hi [expr {max($x1, $x2)}]
     foreach other $hooks {
         lassign $other onet oy olo ohi
         if {$onet ne $net && abs($oy - $y) < 1.0 && $olo < $hi + 0.5 && $ohi > $lo - 0.5} {
-            error "hook $net at $y crosses hook $onet at $oy"
+            error "$net line at $y crosses $onet line at $oy"
         }
     }
     lappend hooks [list $net $y $lo $hi]
     hwire metal2 $y $lo $hi
+}
+
+proc hook {net y x} {
+    global span
+    set riser [riser_x $net]
+    claim $net $y $x $riser
     via2 $riser $y
     if {[dict exists $span $net]} {
         lassign [dict get $span $net] ylo yhi
@@ -192,6 +197,13 @@ proc hook {net y x} {
 # Lane or track to its riser
 proc track {net y x1} {
     hook $net $y [expr {$x1 - 0.3}]
+}
+
+# Lane to the ring on the left
+proc rail {net y x2} {
+    global ring_left
+    claim $net $y [expr {$ring_left + 0.4}] $x2
+    via1 [expr {$ring_left + 0.4}] $y
 }
 
 # RINGS
@@ -229,44 +241,42 @@ proc tapband {diff cont y} {
 }
 
 set ring_left 0.0
-set ring_right 67.0
-set res_x 100.5
-set axis 31.0  ;# rows are centred here, each starting half its width to the left
+set ring_right 69.5
+set res_x 99.4
+set axis 28.9  ;# the tail, the input pair, the loads and stage 2 are centred here
 set gap 0.6
 
 # NMOS GUARD RING, THE ONLY SUBSTRATE TIE
-ring psd psc $ring_left 0.0 $ring_right 68.0
+ring psd psc $ring_left 0.0 $ring_right 66.8
 port vss metal1 $ring_left 0.0 [expr {$ring_left + 0.8}] 0.8
 
 # The strips keep every diffusion within the 15 um latch-up distance of a tap.
-tapband psd psc 22.9
-tapband psd psc 49.2
+tapband psd psc 20.5
+tapband psd psc 48.0
 
 # N-WELL AND ITS RING ON VDD
-rect nwell [expr {$ring_left - 0.5}] 70.0 [expr {$ring_right + 0.5}] 151.3
-ring nsd nsc $ring_left 70.5 $ring_right 150.8
-port vdd metal1 $ring_left 150.0 [expr {$ring_left + 0.8}] 150.8
-tapband nsd nsc 87.2
-tapband nsd nsc 109.1
-tapband nsd nsc 126.7
+rect nwell [expr {$ring_left - 0.5}] 68.8 [expr {$ring_right + 0.5}] 138.5
+ring nsd nsc $ring_left 69.3 $ring_right 138.0
+port vdd metal1 $ring_left 137.2 [expr {$ring_left + 0.8}] 138.0
+tapband nsd nsc 84.8
+tapband nsd nsc 106.7
+tapband nsd nsc 121.9
 
 # SMALL NMOS: POWER-DOWN AND CLAMP SWITCHES
 # M23 is drawn as two 5 um halves because the generator staggers the gate contacts of two 0.15 um fingers.
-set y 14.0
+set y 11.6
 set x 4.0
 foreach {name model w l} {
     m14 nfet_01v8 1 0.35  m15 nfet_01v8 2 0.5  m16 nfet_01v8 2 0.5  m22 nfet_01v8 1 0.35
-    m23a nfet_01v8 5 0.15  m23b nfet_01v8 5 0.15  m25 nfet_01v8 4 0.15  m28 nfet_01v8 2 0.5
-    m30 nfet_01v8 4 0.15  m32 nfet_01v8 4 0.15
+    m23a nfet_01v8 5 0.15  m23b nfet_01v8 5 0.15  m25 nfet_01v8 4 0.15
 } {
     set x [expr {[device $name $model $w $l 1 $x $y] + 1.6}]
 }
 
-set tracks [dict create pdb 2.0 ib1 3.2 ib2 4.4 clampb 5.6 outp 6.8 outn 8.0 mp 9.2 mn 10.4 rep 11.6 repsink 12.8]
+set tracks [dict create pdb 2.0 ib1 3.2 ib2 4.4 clampb 5.6 outp 6.8 outn 8.0 mp 9.2 mn 10.4]
 foreach {name s d gate} {
     m14 vss pdb pd  m15 vss ib1 pd  m16 vss ib2 pd  m22 vss clampb clamp
-    m23a outp outn clamp  m23b outp outn clamp  m25 mp mn clamp  m28 repsink rep clamp
-    m30 mp rep clamp  m32 mn rep clamp
+    m23a outp outn clamp  m23b outp outn clamp  m25 mp mn clamp
 } {
     foreach k {0 1} net [list $s $d] {
         if {$net eq "vss"} {
@@ -275,213 +285,205 @@ foreach {name s d gate} {
             sd_down $name $k [dict get $tracks $net]
         }
     }
-    gate_up $name [expr {$gate eq "pd" ? 20.6 : 21.8}]
+    gate_up $name [expr {$gate eq "pd" ? 18.2 : 19.4}]
 }
 dict for {net y} $tracks {
     track $net $y [stripe_x m14 0]
 }
-track pd 20.6 [stripe_x m14 0]
-track clamp 21.8 [stripe_x m22 0]
+track pd 18.2 [stripe_x m14 0]
+track clamp 19.4 [stripe_x m22 0]
 
-# STAGE-2 SINKS AND THE IB2 DIODE
-# The two 8 um devices share the row's top edge, so the gate bar runs straight across.
-set y 24.0
-set x [expr {$axis - 16.16}]
+# STAGE-2 SINKS, THE IB2 DIODE AND THE CMFB TAILS
+# The 8 um diode shares the row's top edge, so the gate bar runs straight across.
+# The CMFB tails mirror ib1 but are placed here, because the tail row has no room left. They sit B A B A B, tailn
+# as three 4-finger units and tailp as two 2-finger units, so that both have one centroid.
+set y 21.6
+set x 2.6
 set x [expr {[device ds1 nfet_01v8 10 1 1 $x $y] + $gap}]
 set x [expr {[device m11a nfet_01v8 10 1 4 $x $y] + $gap}]
 set x [expr {[device m12a nfet_01v8 10 1 4 $x $y] + $gap}]
 set x [expr {[device m10 nfet_01v8 8 1 1 $x [expr {$y + 2}]] + $gap}]
-set x [expr {[device m29 nfet_01v8 8 1 1 $x [expr {$y + 2}]] + $gap}]
 set x [expr {[device m12b nfet_01v8 10 1 4 $x $y] + $gap}]
 set x [expr {[device m11b nfet_01v8 10 1 4 $x $y] + $gap}]
-device ds2 nfet_01v8 10 1 1 $x $y
+set x [expr {[device ds2 nfet_01v8 10 1 1 $x $y] + 1.2}]
+set x [expr {[device dct1 nfet_01v8 10 1 1 $x $y] + $gap}]
+set x [expr {[device mc6a nfet_01v8 10 1 4 $x $y] + $gap}]
+set x [expr {[device mc3a nfet_01v8 10 1 2 $x $y] + $gap}]
+set x [expr {[device mc6b nfet_01v8 10 1 4 $x $y] + $gap}]
+set x [expr {[device mc3b nfet_01v8 10 1 2 $x $y] + $gap}]
+set x [expr {[device mc6c nfet_01v8 10 1 4 $x $y] + $gap}]
+device dct2 nfet_01v8 10 1 1 $x $y
 
 hwire metal1 [gate_y m11a] [expr {[stripe_x m11a 0] + 0.165}] [expr {[stripe_x m11b 4] - 0.165}] 0.23
-foreach name {ds1 ds2} { dummy $name 27.0 }
-foreach name {m11a m12a m12b m11b} { taps $name {0 2 4} 27.0 }
-taps m10 0 27.0
-taps m29 0 27.0
+hwire metal1 [gate_y mc6a] [expr {[stripe_x mc6a 0] + 0.165}] [expr {[stripe_x mc6c 4] - 0.165}] 0.23
+foreach name {ds1 ds2 dct1 dct2} { dummy $name 24.6 }
+rail vss 24.6 [stripe_x dct2 1]
+foreach name {m11a m12a m12b m11b mc6a mc6b mc6c} { taps $name {0 2 4} 24.6 }
+foreach name {mc3a mc3b} { taps $name {0 2} 24.6 }
+taps m10 0 24.6
 tie m10 1
-foreach name {m11a m11b} { taps $name {1 3} 29.0 }
-foreach name {m12a m12b} { taps $name {1 3} 31.0 }
-taps m29 1 33.0
-hwire metal2 27.0 [expr {$ring_left + 0.4}] [stripe_x ds2 1]
-via1 [expr {$ring_left + 0.4}] 27.0
-track outp 29.0 [stripe_x m11a 1]
-track outn 31.0 [stripe_x m11a 1]
-track repsink 33.0 [stripe_x m29 1]
-gate_up m10 35.4
-track ib2 35.4 [stripe_x m10 0]
+foreach name {mc3a mc3b} { taps $name 1 22.6 }
+foreach name {m11a m11b} { taps $name {1 3} 26.6 }
+foreach name {m12a m12b} { taps $name {1 3} 28.6 }
+foreach name {mc6a mc6b mc6c} { taps $name {1 3} 30.6 }
+track tailp 22.6 [stripe_x mc3a 1]
+track outp 26.6 [stripe_x m11a 1]
+track outn 28.6 [stripe_x m11a 1]
+track tailn 30.6 [stripe_x mc6a 1]
+gate_up m10 33.0
+track ib2 33.0 [stripe_x m10 0]
+gate_up mc6a 34.2
+track ib1 34.2 [stripe_x mc6a 0]
 
-# TAIL ROW: TAIL, IB1 DIODE AND CMFB TAIL WITH DUMMIES
-set y 37.0
-set x [expr {$axis - 28.615}]
+# TAIL ROW: TAIL AND IB1 DIODE WITH DUMMIES
+set y 35.8
+set x [expr {$axis - 26.435}]
 set x [expr {[device dt1 nfet_01v8 10 1 1 $x $y] + $gap}]
-set x [expr {[device m3ca nfet_01v8 10 1 2 $x $y] + $gap}]
 set x [expr {[device m2a nfet_01v8 10 1 16 $x $y] + $gap}]
-set x [expr {[device m1 nfet_01v8 10 1 2 $x $y] + $gap}]
+set x [expr {[device m1 nfet_01v8 10 1 4 $x $y] + $gap}]
 set x [expr {[device m2b nfet_01v8 10 1 16 $x $y] + $gap}]
-set x [expr {[device m3cb nfet_01v8 10 1 2 $x $y] + $gap}]
 device dt2 nfet_01v8 10 1 1 $x $y
 
-hwire metal1 [gate_y m3ca] [expr {[stripe_x m3ca 0] + 0.165}] [expr {[stripe_x m3cb 2] - 0.165}] 0.23
-foreach name {dt1 dt2} { dummy $name 38.2 }
-foreach name {m3ca m1 m3cb} { taps $name {0 2} 38.2 }
-foreach name {m2a m2b} { taps $name [even 16] 38.2 }
-foreach name {m2a m2b} { taps $name [odd 16] 40.6 }
-taps m3ca 1 43.0
-taps m3cb 1 45.0
+hwire metal1 [gate_y m2a] [expr {[stripe_x m2a 0] + 0.165}] [expr {[stripe_x m2b 16] - 0.165}] 0.23
+foreach name {dt1 dt2} { dummy $name 37.0 }
+rail vss 37.0 [stripe_x dt2 1]
+foreach name {m2a m2b} { taps $name [even 16] 37.0 }
+taps m1 {0 2 4} 37.0
+foreach name {m2a m2b} { taps $name [odd 16] 39.4 }
 tie m1 1
-hwire metal2 38.2 [expr {$ring_left + 0.4}] [stripe_x dt2 1]
-via1 [expr {$ring_left + 0.4}] 38.2
-track tail 40.6 [stripe_x m2a 1]
-track tailp 43.0 [stripe_x m3ca 1]
-track tailn 45.0 [stripe_x m3ca 1]
-gate_up m1 48.4
-track ib1 48.4 [stripe_x m1 0]
+tie m1 3
+track tail 39.4 [stripe_x m2a 1]
+gate_up m1 47.2
+track ib1 47.2 [stripe_x m1 0]
 
-# INPUT PAIR ABBA WITH END DUMMIES, CMFB PAIR ABBA BESIDE IT
-set y 50.0
-set x [expr {$axis - 18.82}]
-set x [expr {[device di1 nfet_01v8_lvt 11 3 1 $x $y] + $gap}]
-set x [expr {[device m3a nfet_01v8_lvt 11 3 2 $x $y] + $gap}]
-set x [expr {[device m4a nfet_01v8_lvt 11 3 2 $x $y] + $gap}]
-set x [expr {[device m4b nfet_01v8_lvt 11 3 2 $x $y] + $gap}]
-set x [expr {[device m3b nfet_01v8_lvt 11 3 2 $x $y] + $gap}]
-set x [expr {[device di2 nfet_01v8_lvt 11 3 1 $x $y] + 2.0}]
+# INPUT PAIR ABBA WITH END DUMMIES, CMFB PAIR BESIDE IT
+# The CMFB pair sits B A B A B between dummies, the vcm side as three 2-finger units and the avg side as two single
+# fingers, so that the 3:1 pair keeps one centroid.
+set y 48.8
+set x [expr {$axis - 18.4}]
+set x [expr {[device di1 nfet_01v8_lvt 11 2 1 $x $y] + $gap}]
+set x [expr {[device m3a nfet_01v8_lvt 11 2 3 $x $y] + $gap}]
+set x [expr {[device m4a nfet_01v8_lvt 11 2 3 $x $y] + $gap}]
+set x [expr {[device m4b nfet_01v8_lvt 11 2 3 $x $y] + $gap}]
+set x [expr {[device m3b nfet_01v8_lvt 11 2 3 $x $y] + $gap}]
+set x [expr {[device di2 nfet_01v8_lvt 11 2 1 $x $y] + 1.2}]
+set y 49.8  ;# the 10 um CMFB devices share the row's top edge
 set x [expr {[device dc1 nfet_01v8_lvt 10 1 1 $x $y] + $gap}]
+set x [expr {[device mc2a nfet_01v8_lvt 10 1 2 $x $y] + $gap}]
 set x [expr {[device mc1a nfet_01v8_lvt 10 1 1 $x $y] + $gap}]
-set x [expr {[device mc2a nfet_01v8_lvt 10 1 1 $x $y] + $gap}]
-set x [expr {[device mc2b nfet_01v8_lvt 10 1 1 $x $y] + $gap}]
+set x [expr {[device mc2b nfet_01v8_lvt 10 1 2 $x $y] + $gap}]
 set x [expr {[device mc1b nfet_01v8_lvt 10 1 1 $x $y] + $gap}]
+set x [expr {[device mc2c nfet_01v8_lvt 10 1 2 $x $y] + $gap}]
 device dc2 nfet_01v8_lvt 10 1 1 $x $y
 
-foreach name {m3a m4a m4b m3b} { gatebar $name }
-foreach name {di1 di2 dc1 dc2} { dummy $name 50.8 }
-hwire metal2 50.8 [expr {$ring_left + 0.4}] [stripe_x dc2 1]
-via1 [expr {$ring_left + 0.4}] 50.8
-foreach name {m3a m4a m4b m3b} { taps $name {0 2} 52.1 }
-foreach name {m3a m3b} { taps $name 1 53.4 }
-foreach name {m4a m4b} { taps $name 1 54.7 }
-foreach name {mc1a mc1b} { taps $name 0 56.0 }
-foreach name {mc2a mc2b} { taps $name 0 59.6 }
-foreach name {mc1a mc1b} { taps $name 1 57.3 }
-foreach name {mc2a mc2b} { taps $name 1 58.6 }
-track tail 52.1 [stripe_x m3a 0]
-track gp 53.4 [stripe_x m3a 1]
-track gn 54.7 [stripe_x m3a 1]
-track tailp 56.0 [stripe_x mc1a 0]
-track tailn 59.6 [stripe_x mc1a 0]
-track cmi 57.3 [stripe_x mc1a 1]
-track cmx 58.6 [stripe_x mc2a 1]
-foreach name {m3a m3b} { gate_up $name 62.4 }
-foreach name {m4a m4b} { gate_up $name 63.6 }
-foreach name {mc1a mc1b} { gate_up $name 64.8 }
-foreach name {mc2a mc2b} { gate_up $name 66.0 }
-track inp 62.4 [stripe_x m3a 0]
-track inn 63.6 [stripe_x m3a 0]
-track avg 64.8 [stripe_x mc1a 0]
-track vcm 66.0 [stripe_x mc2a 0]
+foreach name {m3a m4a m4b m3b mc2a mc2b mc2c} { gatebar $name }
+foreach name {di1 di2 dc1 dc2} { dummy $name 50.4 }
+rail vss 50.4 [stripe_x dc2 1]
+foreach name {m3a m4a m4b m3b} { taps $name {0 2} 51.6 }
+foreach name {m3a m3b} { taps $name {1 3} 52.8 }
+foreach name {m4a m4b} { taps $name {1 3} 54.0 }
+foreach name {mc1a mc1b} { taps $name 0 55.2 }
+foreach name {mc1a mc1b} { taps $name 1 56.4 }
+foreach name {mc2a mc2b mc2c} { taps $name 1 57.6 }
+foreach name {mc2a mc2b mc2c} { taps $name {0 2} 58.8 }
+track tail 51.6 [stripe_x m3a 0]
+track gp 52.8 [stripe_x m3a 1]
+track gn 54.0 [stripe_x m3a 1]
+track tailp 55.2 [stripe_x mc1a 0]
+track cmi 56.4 [stripe_x mc1a 1]
+track cmx 57.6 [stripe_x mc2a 1]
+track tailn 58.8 [stripe_x mc2a 0]
+foreach name {m3a m3b} { gate_up $name 61.2 }
+foreach name {m4a m4b} { gate_up $name 62.4 }
+foreach name {mc1a mc1b} { gate_up $name 63.6 }
+foreach name {mc2a mc2b mc2c} { gate_up $name 64.8 }
+track inp 61.2 [stripe_x m3a 0]
+track inn 62.4 [stripe_x m3a 0]
+track avg 63.6 [stripe_x mc1a 0]
+track vcm 64.8 [stripe_x mc2a 0]
 
-# STAGE-1 LOADS ABBAABBA AND CMFB DIODES ABBA
-set y 73.5
+# STAGE-1 LOADS ABBAABBA
+set y 72.3
 set x [expr {$axis - 23.9}]
 foreach name {m5a m6a m6b m5b m5c m6c m6d m5d} {
     set x [expr {[device $name pfet_01v8_lvt 10 1 4 $x $y] + $gap}]
 }
-set x [expr {$x + 1.4}]
-foreach name {mc4a mc5a mc5b mc4b} {
-    set x [expr {[device $name pfet_01v8_lvt 10 1 1 $x $y] + $gap}]
-}
 
 hwire metal1 [gate_y m5a] [expr {[stripe_x m5a 0] + 0.165}] [expr {[stripe_x m5d 4] - 0.165}] 0.23
-foreach name {m5a m5b m5c m5d} { taps $name {0 2 4} 74.5 }
-foreach name {m6a m6b m6c m6d} { taps $name {0 2 4} 76.0 }
-foreach name {m5a m5b m5c m5d} { taps $name {1 3} 77.5 }
-foreach name {m6a m6b m6c m6d} { taps $name {1 3} 80.5 }
-foreach name {mc4a mc4b} { taps $name 0 79.0 }
-foreach name {mc5a mc5b} { taps $name 0 82.0 }
-foreach name {mc4a mc5a mc5b mc4b} { tie $name 1 }
-track gp 77.5 [stripe_x m5a 1]
-track gn 80.5 [stripe_x m5a 1]
-gate_up m5a 85.0
-foreach name {mc4a mc4b} { gate_up $name 85.0 }
-foreach name {mc5a mc5b} { gate_up $name 86.2 }
-track cmi 85.0 [stripe_x m5a 0]
-track cmx 86.2 [stripe_x mc5a 0]
+foreach name {m5a m5b m5c m5d} { taps $name {0 2 4} 73.3 }
+foreach name {m6a m6b m6c m6d} { taps $name {0 2 4} 74.8 }
+foreach name {m5a m5b m5c m5d} { taps $name {1 3} 76.3 }
+foreach name {m6a m6b m6c m6d} { taps $name {1 3} 79.3 }
+track gp 76.3 [stripe_x m5a 1]
+track gn 79.3 [stripe_x m5a 1]
+gate_up m5a 83.8
+track cmi 83.8 [stripe_x m5a 0]
 
 # Degeneration side by side in the resistor column. R2 sits 1.5 um higher so each bottom head meets its own lane.
-resistor r1 1p41 13.1 $res_x [expr {74.5 + 7.55}]
-resistor r2 1p41 13.1 [expr {$res_x + 1.75}] [expr {76.0 + 7.55}]
-foreach {name first y} {r1 m5a 74.5 r2 m6a 76.0} {
+resistor r1 1p41 13.1 $res_x [expr {73.3 + 7.55}]
+resistor r2 1p41 13.1 [expr {$res_x + 1.75}] [expr {74.8 + 7.55}]
+foreach {name net first y} {r1 lsp m5a 73.3 r2 lsn m6a 74.8} {
     lassign [res_pad $name bottom] px py
     via1 $px $py
-    hwire metal2 $y [stripe_x $first 0] $px
+    claim $net $y [stripe_x $first 0] $px
     lassign [res_pad $name top] px py
     via1 $px $py
     hook vdd $py $px
 }
 
 # STAGE 2 AND THE POWER-DOWN HEADER
-set y 88.0
+set y 85.6
 set x [expr {$axis - 18.355}]
 set x [expr {[device m8 pfet_01v8_lvt 20 1 8 $x $y] + 1.2}]
 set x [expr {[device m7 pfet_01v8 20 0.35 20 $x $y] + 1.2}]
 device m9 pfet_01v8_lvt 20 1 8 $x $y
 
 foreach name {m8 m7 m9} { gatebar $name }
-taps m7 [even 20] 90.0
-taps m7 [odd 20] 94.0
-foreach name {m8 m9} { taps $name [even 8] 94.0 }
-taps m8 [odd 8] 98.0
-taps m9 [odd 8] 102.0
-hwire metal2 90.0 [expr {$ring_left + 0.4}] [stripe_x m7 20]
-via1 [expr {$ring_left + 0.4}] 90.0
-track vdd 90.0 [stripe_x m7 0]
-track head 94.0 [stripe_x m8 0]
-track outp 98.0 [stripe_x m8 1]
-track outn 102.0 [stripe_x m8 1]
-gate_up m7 109.5
-gate_up m8 110.7
-gate_up m9 111.9
-track pd 109.5 [stripe_x m7 0]
-track gp 110.7 [stripe_x m8 0]
-track gn 111.9 [stripe_x m8 0]
+taps m7 [even 20] 87.6
+taps m7 [odd 20] 91.6
+foreach name {m8 m9} { taps $name [even 8] 91.6 }
+taps m8 [odd 8] 95.6
+taps m9 [odd 8] 99.6
+rail vdd 87.6 [stripe_x m7 20]
+track vdd 87.6 [stripe_x m7 0]
+claim head 91.6 [stripe_x m8 0] [stripe_x m9 8]
+track outp 95.6 [stripe_x m8 1]
+track outn 99.6 [stripe_x m8 1]
+gate_up m7 107.1
+gate_up m8 108.3
+gate_up m9 109.5
+track pd 107.1 [stripe_x m7 0]
+track gp 108.3 [stripe_x m8 0]
+track gn 109.5 [stripe_x m8 0]
 
-# SMALL PMOS: POWER-DOWN, CLAMP AND REPLICA
-set y 127.5
+# SMALL PMOS: POWER-DOWN AND CLAMP
+set y 122.7
 set x 4.0
 foreach {name model w l nf} {
     m13 pfet_01v8 2 0.35 1  m17 pfet_01v8 1 0.5 1  m21 pfet_01v8 2 0.35 1
     m19 pfet_01v8_lvt 4 0.35 1  m20 pfet_01v8_lvt 4 0.35 1  m24 pfet_01v8_lvt 5 0.35 2
-    m26 pfet_01v8_lvt 8 0.35 1  m27 pfet_01v8_lvt 16 1 1  m31 pfet_01v8_lvt 8 0.35 1
-    m33 pfet_01v8_lvt 8 0.35 1
+    m26 pfet_01v8_lvt 8 0.35 1
 } {
     set x [expr {[device $name $model $w $l $nf $x $y] + ($name eq "m21" ? 2.4 : 1.6)}]
 }
 
-set tracks [dict create vdd 113.1 pdb 114.3 cmi 115.5 gp 116.7 outp 117.9 gn 119.1 outn 120.3 \
-    clampb 121.5 mp 122.7 mn 123.9 rep 125.1 head 126.3]
-set gates [dict create pd 145.0 pdb 146.2 clamp 147.4 clampb 148.6]
+set tracks [dict create vdd 110.7 pdb 111.9 cmi 113.1 gp 114.3 outp 115.5 gn 116.7 outn 117.9 \
+    clampb 119.1 mp 120.3 mn 121.5]
+set gates [dict create pd 132.2 pdb 133.4 clamp 134.6 clampb 135.8]
 gatebar m24
 foreach {name stripes gate} {
     m13 {vdd pdb} pd  m17 {vdd cmi} pdb  m21 {vdd clampb} clamp
     m19 {outp gp} pdb  m20 {outn gn} pdb  m24 {outp outn outp} clampb
-    m26 {mp mn} clampb  m27 {head rep} rep  m31 {mp rep} clampb  m33 {mn rep} clampb
+    m26 {mp mn} clampb
 } {
     set k 0
     foreach net $stripes {
         sd_down $name $k [dict get $tracks $net]
         incr k
     }
-    if {$gate eq "rep"} {
-        tie $name 1
-    } else {
-        gate_up $name [dict get $gates $gate]
-    }
+    gate_up $name [dict get $gates $gate]
 }
-hwire metal2 113.1 [expr {$ring_left + 0.4}] [stripe_x m21 0]
-via1 [expr {$ring_left + 0.4}] 113.1
+rail vdd 110.7 [stripe_x m21 0]
 dict for {net y} $tracks {
     if {$net ne "vdd"} {
         track $net $y [stripe_x m13 0]
@@ -490,6 +492,29 @@ dict for {net y} $tracks {
 dict for {net y} $gates {
     track $net $y [stripe_x m13 0]
 }
+
+# CMFB DIODES B A B A B BESIDE THE SWITCHES
+# The cmx diode is three 4-finger units and the cmo diode two 2-finger units, as in the pair.
+set y 122.7
+set x 32.0
+set x [expr {[device mc5a pfet_01v8_lvt 10 1 4 $x $y] + $gap}]
+set x [expr {[device mc4a pfet_01v8_lvt 10 1 2 $x $y] + $gap}]
+set x [expr {[device mc5b pfet_01v8_lvt 10 1 4 $x $y] + $gap}]
+set x [expr {[device mc4b pfet_01v8_lvt 10 1 2 $x $y] + $gap}]
+device mc5c pfet_01v8_lvt 10 1 4 $x $y
+
+foreach name {mc5a mc4a mc5b mc4b mc5c} { gatebar $name }
+foreach name {mc4a mc4b} { taps $name {0 2} 123.7 }
+foreach name {mc4a mc4b} { taps $name 1 125.2 }
+foreach name {mc5a mc5b mc5c} { taps $name {0 2 4} 126.7 }
+foreach name {mc5a mc5b mc5c} { taps $name {1 3} 128.2 }
+foreach name {mc4a mc4b} { tie $name 1 }
+foreach name {mc5a mc5b mc5c} {
+    tie $name 1
+    tie $name 3
+}
+track cmi 125.2 [stripe_x mc4a 1]
+track cmx 128.2 [stripe_x mc5a 1]
 
 # RESISTORS
 
@@ -511,22 +536,30 @@ proc chain {prefix wcode l count x0 pitch ybottom} {
     }
 }
 
-# CMFB diode degeneration, 3 x 37.865 um for 113.6 um
-set chain_x [expr {$res_x + 5.0}]
-chain rc 1p41 37.865 3 $chain_x 1.75 79.0
-# Side A starts on the src2 lane and side B on the src1 lane.
-foreach side {a b} {
-    lassign [res_pad rc${side}0 bottom] px py
+# CMFB diode degeneration, 3 x 18.935 um for 56.8 um on the cmo side and one 18.9 um segment on the cmx side
+# between the second and third. The single segment sits 3 um higher, so that the lower jumper passes under its
+# head and each top head meets its own source lane.
+resistor rco0 1p41 18.935 $res_x [expr {123.7 - 1.0 - 18.935 / 2.0}]
+resistor rco1 1p41 18.935 [expr {$res_x + 3.5}] [expr {123.7 - 1.0 - 18.935 / 2.0}]
+resistor rco2 1p41 18.935 [expr {$res_x + 7.0}] [expr {123.7 - 1.0 - 18.935 / 2.0}]
+resistor rcx 1p41 18.9 [expr {$res_x + 5.25}] [expr {126.7 - 1.0 - 18.9 / 2.0}]
+foreach {first second end} {rco0 rco1 top rco1 rco2 bottom} {
+    lassign [res_pad $first $end] x1 y1
+    lassign [res_pad $second $end] x2 y2
+    hwire metal1 $y1 $x1 $x2 0.5
+}
+foreach {name net first vdd_end} {rco2 src1 mc4a rco0 rcx src2 mc5a rcx} {
+    lassign [res_pad $name top] px py
     via1 $px $py
-    hwire metal2 $py [stripe_x mc4a 0] $px
-    lassign [res_pad rc${side}2 top] px py
+    claim $net $py [stripe_x $first 0] $px
+    lassign [res_pad $vdd_end bottom] px py
     via1 $px $py
     hook vdd $py $px
 }
 
 # Nulling resistors side by side, R4 1.5 um higher so that its lines clear R3's
-resistor r3 2p85 3 [expr {$res_x + 1.5}] 135.0
-resistor r4 2p85 3 [expr {$res_x + 4.7}] 136.5
+resistor r3 2p85 3 [expr {$res_x + 10.5}] 132.0
+resistor r4 2p85 3 [expr {$res_x + 13.7}] 133.5
 foreach {name bottom top} {r3 mp gp r4 mn gn} {
     lassign [res_pad $name bottom] px py
     via1 $px $py
@@ -549,9 +582,9 @@ port sensep metal1 [expr {$px - 0.25}] [expr {$py - 1.0}] [expr {$px + 0.25}] $p
 lassign [res_pad rsb0 bottom] px py
 port sensen metal1 [expr {$px - 0.25}] [expr {$py - 1.0}] [expr {$px + 0.25}] $py
 
-# CMFB pair degeneration R5, 2 x 48 um for 96 um. The tailn end steps up 1.5 um so that the two lines run side by side.
-resistor rd1 1p41 48 [expr {$res_x + 21.0}] 40.0
-resistor rd2 1p41 48 [expr {$res_x + 22.75}] 40.0
+# CMFB pair degeneration R5, 2 x 12 um for 24 um. The tailn end steps up 1.5 um so that the two lines run side by side.
+resistor rd1 1p41 12 [expr {$res_x + 5.0}] 73.0
+resistor rd2 1p41 12 [expr {$res_x + 6.75}] 73.0
 lassign [res_pad rd1 top] x1 y1
 lassign [res_pad rd2 top] x2 y2
 hwire metal1 $y1 $x1 $x2 0.5

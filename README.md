@@ -64,7 +64,7 @@ The bias block mirrors ibias into each section's stage-1 and stage-2 currents. I
 
 ## Layout
 
-The op-amp with its CMFB is drawn by layout/mongmrc_ota.tcl with Magic's own device generators, placed and wired by coordinates. The LVS check of the whole run under Results gives its area as 18,876 um2. The input pair is a common-centroid ABBA row with dummies above its tail row, the loads are interdigitated with their degeneration resistors side by side, the CMFB pair and its diodes are ABBA rows, and the 200 kohm sense resistors are interleaved segments. A p+ ring round the NMOS group is the only substrate tie and an n-well ring on vdd surrounds the PMOS group. signoff/mongmrc_ota.toml checks DRC, LVS and extraction and runs the ota bench on the extracted netlist, and a planted missing via on one input-pair unit must fail LVS. The gp/gn, mp/mn and outp/outn runs are of equal length within a few um but are not strict mirror images.
+The op-amp with its CMFB is drawn by layout/mongmrc_ota.tcl with Magic's own device generators, placed and wired by coordinates. The LVS check of a `signoff run signoff/mongmrc_ota.toml` on the re-sized op-amp gives its area as 16,432 um2. That run ended SIGNOFF PASS, with a worst ota_margin of 78.6 deg at ff_cold, and is newer than the whole run under Results. The input pair is a common-centroid ABBA row with dummies above its tail row, the loads are interdigitated with their degeneration resistors side by side, and the 200 kohm sense resistors are interleaved segments. The CMFB pair, its tails and its diodes are each drawn B A B A B at their 3:1 ratio, the larger side as three units and the smaller as two, and the pair has dummies at both ends. The tails share the row of the stage-2 sinks, because the tail row has no room left, and the diodes sit beside the small PMOS switches. A p+ ring round the NMOS group is the only substrate tie and an n-well ring on vdd surrounds the PMOS group. signoff/mongmrc_ota.toml checks DRC, LVS and extraction and runs the ota bench on the extracted netlist, and a planted missing via on one input-pair unit must fail LVS. The gp/gn, mp/mn and outp/outn runs are of equal length within a few um but are not strict mirror images.
 
 ![mongmrc_ota layout](doc/mongmrc_ota_layout.png)
 

@@ -137,7 +137,7 @@ Output common mode and clamp after power-down release at tc1 = 15 and tcc = 7 wi
 
 ![Drawn op-amp](mongmrc_ota_layout.png)
 
-mongmrc_ota with its CMFB as drawn by layout/mongmrc_ota.tcl, 18,876 um2 by the LVS check of the same run (`make layout-png` from the built GDS).
+mongmrc_ota with its CMFB as drawn by layout/mongmrc_ota.tcl after the re-sizing, 16,432 um2 by the LVS check of `signoff run signoff/mongmrc_ota.toml`, which is newer than the whole run (`make layout-png` from the built GDS).
 
 ## Not yet met
 

@@ -8,7 +8,7 @@ mongmrc is a hard-macro channel filter for the zero-IF receiver of a short-range
  inp/inn --> biquad 1, Q = 1.307 ---- midp/midn ---> biquad 2, Q = 0.541 --> outp/outn
              ota + cmfb, c1 bank, cc bank            ota + cmfb, c1 bank, cc bank
                   ^                                       ^
- ibias, pd --> bias: mirrors, power-down switches, clamp one-shot and replica
+ ibias, pd --> bias: mirrors, power-down switches, clamp one-shot
  vcm --------> both CMFB loops (gates only)
 ```
 
@@ -56,11 +56,11 @@ The run behind this table is a clean-clone CI run (`.ci/run` with an empty HOME 
 
 Each section is an inverting Active-Gm-RC biquad with R1 = R2 = 8 kohm (res_high_po), C1 floating between the op-amp inputs and the Miller capacitors of the op-amp as the second integrating element. The op-amp's output resistance into R2 and the next stage is part of the design, so the sections are sized from the in-circuit relations, with k = 1 + Zo*sum(G) and the right-half-plane zero of R2 at gm2*R*wu.
 
-The op-amp is a two-stage Miller amplifier. The sizing figures in this paragraph come from block runs of the op-amp at tt on the schematic. Its nfet_01v8_lvt input pair (44/3) runs at gm/Id near 9.5 with gm1 = 0.73 mS on a 151 uA tail, so that stage 1 can steer the Miller current high in the band. The pfet_01v8_lvt loads (160/1 with 3.3 kohm source degeneration, Gm near 0.32*gm1) take their gates from the CMFB, which senses the outputs through two 200 kohm resistors, so one common-mode loop runs through both stages. The sense inputs are ports of their own (sensep, sensen), which the top level joins to the outputs, so that a bench can break the whole common-mode loop at the op-amp outputs. The CMFB pair has a split tail with 22 kohm between its sources, which lowers its transconductance about 2.5 times and puts the common-mode crossing well below the pole of the CMFB diode node that drives the load gates. Stage 2 is a pfet_01v8_lvt common source (160/1) on nfet_01v8 mirror sinks of 160 uA per side in section 1 and 150 uA in section 2, behind a pfet_01v8 power-down header. A res_high_po nulling resistor sits between each stage-1 output and its Miller bank.
+The op-amp is a two-stage Miller amplifier. The sizing figures in this paragraph come from block runs of the op-amp at tt on the schematic. Its nfet_01v8_lvt input pair (66/2) runs at gm/Id near 17 with gm1 = 0.65 mS on an 80 uA tail. That inversion level is a compromise: a lower one leaves the tail too little room at ss_hot with the input common mode 0.1 V low, and a higher one costs HD3 in section 2 at ff_cold. The tail (320/1) mirrors a 40/1 ib1 diode at 0.25 uA/sq, so its Vdsat stays near 80 mV at ss_hot. The pfet_01v8_lvt loads (160/1 with 3.3 kohm source degeneration, Gm near 0.32*gm1) take their gates from the CMFB, which senses the outputs through two 200 kohm resistors, so one common-mode loop runs through both stages. The sense inputs are ports of their own (sensep, sensen), which the top level joins to the outputs, so that a bench can break the whole common-mode loop at the op-amp outputs. The CMFB pair is unequal on purpose: its sense side takes a quarter of the 40 uA tail, so the loads can reach four times their working current while the outputs slew back after power-down release. A 5.5 kohm resistor between its split tails sets the common-mode crossing below the pole of the diode node that drives the load gates. Stage 2 is a pfet_01v8_lvt common source (160/1) on nfet_01v8 mirror sinks of 160 uA per side in section 1 and 150 uA in section 2, behind a pfet_01v8 power-down header. A res_high_po nulling resistor sits between each stage-1 output and its Miller bank.
 
 The C1 banks are a fixed part plus four binary MIM units behind transmission gates, and the Miller banks a fixed part plus three binary units switched on the stage-1 side. The Miller bank sets the corner and the C1 bank the shape. By the kit's MIM area model at tt, the Miller units span 1.97 (section 1) and 1.92 (section 2) from code 0 to code 7, with every MIM device at most 30 um a side. In the trim bench of the run under Results (five corners, op-amp extracted), the lowest well-shaped corner is 0.962 MHz at ff_cold and the highest 1.044 MHz at ss_hot, and trim brings every corner within 4.5% (doc/trim_table.md). In the make crossings run (op-amp extracted) the reach falls short of 0.97 or 1.03 MHz, though both still trim within 5% (doc/crossings.md, pending list).
 
-The bias block mirrors ibias into each section's stage-1 and stage-2 currents. In power-down every mirror gate goes to its rail, the stage-2 header opens and each stage-2 gate is tied to its own output, so the Miller capacitors keep their working charge. At release a one-shot (poly resistor, MIM capacitor, Schmitt trigger) holds the clamp for 1.1 to 1.9 us in the first-release schematic run. The clamp shorts outp to outn and mp to mn and holds mp and mn at a replica of the stage-2 gate level. It never touches vcm.
+The bias block mirrors ibias into each section's stage-1 and stage-2 currents. In power-down every mirror gate goes to its rail, the stage-2 header opens and each stage-2 gate is tied to its own output, so the Miller capacitors keep their working charge. At release a one-shot (poly resistor, MIM capacitor, Schmitt trigger) holds the clamp for 1.1 to 1.9 us in the first-release schematic run. The clamp shorts outp to outn and mp to mn, so the filter starts from a zero differential state, while the common-mode loop stays closed and settles during the clamp. It never touches vcm.
 
 ## Layout
 
@@ -78,7 +78,7 @@ The op-amp with its CMFB is drawn by layout/mongmrc_ota.tcl with Magic's own dev
 | inp, inn | input | differential input at vcm +-0.1 V, source at most 50 ohm per side |
 | outp, outn | output | differential output at vcm, load at least 50 kohm differential and at most 2 pF per side |
 | vcm | input | common-mode reference at vdd/2, drives gates only |
-| ibias | input | 10 uA reference current, sunk into the macro |
+| ibias | input | reference current, 10 uA at 27 C and proportional to absolute temperature, sunk into the macro |
 | pd | input | power-down, active high |
 | tc1[3:0] | input | shape trim, binary, more C1 as the code rises, nominal 7 |
 | tcc[2:0] | input | corner trim, binary, more Miller capacitance as the code rises, nominal 3 |

@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 CONFIG := signoff/mongmrc.toml
-CELLS := mongmrc_ota mongmrc_c1bank1 mongmrc_c1bank2 mongmrc_ccbank1 mongmrc_ccbank2 mongmrc_bias
+CELLS := mongmrc_ota mongmrc_c1bank mongmrc_ccbank mongmrc_decoder mongmrc_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH ?= ac
 CORNER ?= tt
@@ -13,12 +13,16 @@ netlists: $(NETLISTS)
 
 # xschem writes one netlist a cell, with its children, as a .subckt. It keeps
 # a little state in ~/.xschem, which an empty HOME must be given.
+# xschem puts a symbol's template parameters on the .subckt line only when it
+# netlists the cell as a child, so for the top cell they are appended here.
 build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o ../build/xschem -N $*.spice $*.sch > ../build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; rm -f $@; exit 1; }
+	@parameters=$$(sed -n 's/^template="name=[^ "]*\(.*\)"$$/\1/p' xschem/$*.sym); \
+	    if [ -n "$$parameters" ]; then sed -i "s/^\.subckt $* .*/&$$parameters/" $@; fi
 
 ac: netlists
 	signoff sim $(CONFIG) ac --corner tt

@@ -3,10 +3,9 @@
 * which carry no DC current. Device currents are not read, because the
 * op-amp is simulated from its extracted layout.
 .include ../build/xschem/mongmrc_ota.spice
-.include ../build/xschem/mongmrc_c1bank1.spice
-.include ../build/xschem/mongmrc_c1bank2.spice
-.include ../build/xschem/mongmrc_ccbank1.spice
-.include ../build/xschem/mongmrc_ccbank2.spice
+.include ../build/xschem/mongmrc_c1bank.spice
+.include ../build/xschem/mongmrc_ccbank.spice
+.include ../build/xschem/mongmrc_decoder.spice
 .include ../build/xschem/mongmrc_bias.spice
 .include ../spice/mongmrc_biquad.spice
 .include ../spice/mongmrc.spice

@@ -1,9 +1,9 @@
 mongmrc_ota block bench: loaded gain, output impedance and margin of the op-amp in each section's network
 .include ../build/xschem/mongmrc_ota.spice
-.include ../build/xschem/mongmrc_c1bank1.spice
-.include ../build/xschem/mongmrc_c1bank2.spice
-.include ../build/xschem/mongmrc_ccbank1.spice
-.include ../build/xschem/mongmrc_ccbank2.spice
+.include ../build/xschem/mongmrc_c1bank.spice
+.include ../build/xschem/mongmrc_ccbank.spice
+.include ../build/xschem/mongmrc_decoder.spice
+.include ../spice/mongmrc_biquad.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -26,6 +26,7 @@ vcc0 cc0 0 {vdd * bit(tcc, 0)}
 rcc2 cc2 tcc_2 1k
 rcc1 cc1 tcc_1 1k
 rcc0 cc0 tcc_0 1k
+xdec vdd 0 tcc_2 tcc_1 tcc_0 th1 th2 th3 th4 th5 th6 th7 mongmrc_decoder
 
 * SECTION 1
 vsup1 vdd vdd1 0
@@ -45,9 +46,17 @@ xr1p1 ip1 xn1 0 sky130_fd_pr__res_high_po w=2.85 l=69
 xr1n1 in1 xp1 0 sky130_fd_pr__res_high_po w=2.85 l=69
 xr2p1 eop1 xn1 0 sky130_fd_pr__res_high_po w=2.85 l=69
 xr2n1 eon1 xp1 0 sky130_fd_pr__res_high_po w=2.85 l=69
-xc1_1 xp1 xn1 vdd 0 tc1_3 tc1_2 tc1_1 tc1_0 mongmrc_c1bank1
-xccp1 mp1 op1 vdd 0 tcc_2 tcc_1 tcc_0 mongmrc_ccbank1
-xccn1 mn1 on1 vdd 0 tcc_2 tcc_1 tcc_0 mongmrc_ccbank1
+xc1_1 xp1 xn1 vdd 0 tc1_3 tc1_2 tc1_1 tc1_0 mongmrc_c1bank
++ cf={c11_cf} cu={c11_cu} w0={c11_w0} w1={c11_w1} w2={c11_w2} w3={c11_w3} nf0={c11_nf0} nf1={c11_nf1}
++ nf2={c11_nf2} nf3={c11_nf3}
+xccp1 mp1 op1 vdd 0 th1 th2 th3 th4 th5 th6 th7 mongmrc_ccbank
++ cf={cc1_cf} u1={cc1_u1} u2={cc1_u2} u3={cc1_u3} u4={cc1_u4} u5={cc1_u5} u6={cc1_u6} u7={cc1_u7}
++ w1={cc1_w1} w2={cc1_w2} w3={cc1_w3} w4={cc1_w4} w5={cc1_w5} w6={cc1_w6} w7={cc1_w7} nf1={cc1_nf1}
++ nf2={cc1_nf2} nf3={cc1_nf3} nf4={cc1_nf4} nf5={cc1_nf5} nf6={cc1_nf6} nf7={cc1_nf7}
+xccn1 mn1 on1 vdd 0 th1 th2 th3 th4 th5 th6 th7 mongmrc_ccbank
++ cf={cc1_cf} u1={cc1_u1} u2={cc1_u2} u3={cc1_u3} u4={cc1_u4} u5={cc1_u5} u6={cc1_u6} u7={cc1_u7}
++ w1={cc1_w1} w2={cc1_w2} w3={cc1_w3} w4={cc1_w4} w5={cc1_w5} w6={cc1_w6} w7={cc1_w7} nf1={cc1_nf1}
++ nf2={cc1_nf2} nf3={cc1_nf3} nf4={cc1_nf4} nf5={cc1_nf5} nf6={cc1_nf6} nf7={cc1_nf7}
 vop1 op1 eop1 0
 von1 on1 eon1 0
 iinj1 eop1 eon1 dc 0 ac 0
@@ -73,9 +82,17 @@ xr1p2 ip2 xn2 0 sky130_fd_pr__res_high_po w=2.85 l=69
 xr1n2 in2 xp2 0 sky130_fd_pr__res_high_po w=2.85 l=69
 xr2p2 eop2 xn2 0 sky130_fd_pr__res_high_po w=2.85 l=69
 xr2n2 eon2 xp2 0 sky130_fd_pr__res_high_po w=2.85 l=69
-xc1_2 xp2 xn2 vdd 0 tc1_3 tc1_2 tc1_1 tc1_0 mongmrc_c1bank2
-xccp2 mp2 op2 vdd 0 tcc_2 tcc_1 tcc_0 mongmrc_ccbank2
-xccn2 mn2 on2 vdd 0 tcc_2 tcc_1 tcc_0 mongmrc_ccbank2
+xc1_2 xp2 xn2 vdd 0 tc1_3 tc1_2 tc1_1 tc1_0 mongmrc_c1bank
++ cf={c12_cf} cu={c12_cu} w0={c12_w0} w1={c12_w1} w2={c12_w2} w3={c12_w3} nf0={c12_nf0} nf1={c12_nf1}
++ nf2={c12_nf2} nf3={c12_nf3}
+xccp2 mp2 op2 vdd 0 th1 th2 th3 th4 th5 th6 th7 mongmrc_ccbank
++ cf={cc2_cf} u1={cc2_u1} u2={cc2_u2} u3={cc2_u3} u4={cc2_u4} u5={cc2_u5} u6={cc2_u6} u7={cc2_u7}
++ w1={cc2_w1} w2={cc2_w2} w3={cc2_w3} w4={cc2_w4} w5={cc2_w5} w6={cc2_w6} w7={cc2_w7} nf1={cc2_nf1}
++ nf2={cc2_nf2} nf3={cc2_nf3} nf4={cc2_nf4} nf5={cc2_nf5} nf6={cc2_nf6} nf7={cc2_nf7}
+xccn2 mn2 on2 vdd 0 th1 th2 th3 th4 th5 th6 th7 mongmrc_ccbank
++ cf={cc2_cf} u1={cc2_u1} u2={cc2_u2} u3={cc2_u3} u4={cc2_u4} u5={cc2_u5} u6={cc2_u6} u7={cc2_u7}
++ w1={cc2_w1} w2={cc2_w2} w3={cc2_w3} w4={cc2_w4} w5={cc2_w5} w6={cc2_w6} w7={cc2_w7} nf1={cc2_nf1}
++ nf2={cc2_nf2} nf3={cc2_nf3} nf4={cc2_nf4} nf5={cc2_nf5} nf6={cc2_nf6} nf7={cc2_nf7}
 vop2 op2 eop2 0
 von2 on2 eon2 0
 iinj2 eop2 eon2 dc 0 ac 0

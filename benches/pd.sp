@@ -1,9 +1,8 @@
 * mongmrc power-down entered during a 0.8 Vppd 100 kHz signal
 .include ../build/xschem/mongmrc_ota.spice
-.include ../build/xschem/mongmrc_c1bank1.spice
-.include ../build/xschem/mongmrc_c1bank2.spice
-.include ../build/xschem/mongmrc_ccbank1.spice
-.include ../build/xschem/mongmrc_ccbank2.spice
+.include ../build/xschem/mongmrc_c1bank.spice
+.include ../build/xschem/mongmrc_ccbank.spice
+.include ../build/xschem/mongmrc_decoder.spice
 .include ../build/xschem/mongmrc_bias.spice
 .include ../spice/mongmrc_biquad.spice
 .include ../spice/mongmrc.spice

@@ -3,8 +3,8 @@ source [file join [file dirname [info script]] mongmrc.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable c1bank {1 mongmrc_c1bank1 2 mongmrc_c1bank2}
-    variable ccbank {1 mongmrc_ccbank1 2 mongmrc_ccbank2}
+    variable c1_sizes {cf cu w0 w1 w2 w3 nf0 nf1 nf2 nf3}
+    variable cc_sizes {cf u1 u2 u3 u4 u5 u6 u7 w1 w2 w3 w4 w5 w6 w7 nf1 nf2 nf3 nf4 nf5 nf6 nf7}
     variable read_hz 1.0e6
     variable gm1_hz 1.0e5
     variable figures {g0_db f3db_hz peaking_db atten_4mhz_db gain_700k_db}
@@ -12,13 +12,25 @@ namespace eval model {
 
 # OP-AMP DECK
 
+# Size parameters of a bank instance, taken from the section's set in the
+# biquad source (c11_cf and so on), so the block runs see the sections' banks.
+proc model::sizes {prefix names} {
+    return [join [lmap name $names {format "%s={%s_%s}" $name $prefix $name}]]
+}
+
+proc model::sources {} {
+    variable root
+    return [list ".include [mongmrc::setting HEADER]" ".include [mongmrc::setting NETLIST]" \
+        ".include [file join $root spice mongmrc_biquad.spice]"]
+}
+
 # One op-amp in its section's network, with the C1 bank at the nominal code
 # and the section's load. The input drive, an output current injection and a
 # short across the stage-1 outputs are switched on in turn by the control
 # lines, so every run shares one operating point.
 proc model::section {section} {
-    variable c1bank
-    variable ccbank
+    variable c1_sizes
+    variable cc_sizes
     set s $section
     set lines [list \
         "xota$s vdd 0 xpin$s xnin$s op$s on$s mp$s mn$s vcm ib1_$s ib2_$s pd clamp eop$s eon$s mongmrc_ota" \
@@ -32,11 +44,11 @@ proc model::section {section} {
         "xr1n$s in$s xp$s 0 sky130_fd_pr__res_high_po w=2.85 l=69" \
         "xr2p$s eop$s xn$s 0 sky130_fd_pr__res_high_po w=2.85 l=69" \
         "xr2n$s eon$s xp$s 0 sky130_fd_pr__res_high_po w=2.85 l=69" \
-        "xc1$s xp$s xn$s vdd 0 tc1_3 tc1_2 tc1_1 tc1_0 [dict get $c1bank $section]" \
+        "xc1$s xp$s xn$s vdd 0 tc1_3 tc1_2 tc1_1 tc1_0 mongmrc_c1bank [sizes c1$s $c1_sizes]" \
         "vbp$s mp$s bp$s 0" \
         "vbn$s mn$s bn$s 0" \
-        "xccp$s bp$s op$s vdd 0 tcc_2 tcc_1 tcc_0 [dict get $ccbank $section]" \
-        "xccn$s bn$s on$s vdd 0 tcc_2 tcc_1 tcc_0 [dict get $ccbank $section]" \
+        "xccp$s bp$s op$s vdd 0 th1 th2 th3 th4 th5 th6 th7 mongmrc_ccbank [sizes cc$s $cc_sizes]" \
+        "xccn$s bn$s on$s vdd 0 th1 th2 th3 th4 th5 th6 th7 mongmrc_ccbank [sizes cc$s $cc_sizes]" \
         "rsh$s mp$s mn$s 1e12" \
         "vop$s op$s eop$s 0" \
         "von$s on$s eon$s 0" \
@@ -79,8 +91,7 @@ proc model::code_levels {source bits code} {
 # codes are set by alter on one copy rather than by parameters or copies.
 proc model::opamp_deck {} {
     set lines [list "* mongmrc model blocks: op-amps in their sections, Miller banks per code" \
-        ".include [mongmrc::setting HEADER]" \
-        ".include [mongmrc::setting NETLIST]" \
+        {*}[sources] \
         ".option noopiter gminsteps=0" \
         "vdd vdd 0 {vdd}" \
         "vlow low 0 0" \
@@ -91,7 +102,8 @@ proc model::opamp_deck {} {
         "biref vdd ibias i = 10u * (temper + 273.15) / 300.15" \
         "rref vdd ibias 10meg" \
         "rpd low pd 1k" \
-        "xbias vdd 0 ibias pd ib1_1 ib2_1 ib1_2 ib2_2 clamp mongmrc_bias"]
+        "xbias vdd 0 ibias pd ib1_1 ib2_1 ib1_2 ib2_2 clamp mongmrc_bias" \
+        "xdec vdd 0 tcc_2 tcc_1 tcc_0 th1 th2 th3 th4 th5 th6 th7 mongmrc_decoder"]
     foreach bit {3 2 1 0} {
         set level [expr {(([dict get $mongmrc::nominal tc1] >> $bit) & 1) ? "high" : "low"}]
         lappend lines "rtc1$bit $level tc1_$bit 1k"
@@ -150,10 +162,9 @@ proc model::opamp_deck {} {
 # kit resistors of the sections and of the common-mode sense are read beside
 # them, with their far ends held.
 proc model::passives_deck {} {
-    variable c1bank
+    variable c1_sizes
     set lines [list "* mongmrc model blocks: C1 banks per code and resistors" \
-        ".include [mongmrc::setting HEADER]" \
-        ".include [mongmrc::setting NETLIST]" \
+        {*}[sources] \
         "vdd vdd 0 {vdd}" \
         "vmid mid 0 {vdd / 2}" \
         "vdp dp 0 dc {vdd / 2} ac 0.5" \
@@ -164,7 +175,7 @@ proc model::passives_deck {} {
     foreach section {1 2} {
         lappend lines "rsa$section dp ia$section 50" "vma$section ia$section a$section 0" \
             "rsb$section dn b$section 50" \
-            "xc1$section a$section b$section vdd 0 tc1_3 tc1_2 tc1_1 tc1_0 [dict get $c1bank $section]"
+            "xc1$section a$section b$section vdd 0 tc1_3 tc1_2 tc1_1 tc1_0 mongmrc_c1bank [sizes c1$section $c1_sizes]"
     }
     foreach {name w l} {r 2.85 69 s 0.69 424} {
         lappend lines "rs$name dp i$name 50" "vi$name i$name a$name 0" "vo$name b$name mid 0" \

@@ -56,8 +56,9 @@ mongmrc::main {
         mongmrc::note $line
     }
 
-    set en1 [opamp_noise section1 25.4p 39.6p 8k]
-    set en2 [opamp_noise section2 10.4p 97p 25k]
+    # C1 and Cc of each section at the nominal codes
+    set en1 [opamp_noise section1 25.5p 36.0p 8k]
+    set en2 [opamp_noise section2 10.4p 91.9p 25k]
     mongmrc::figure en_nv [expr {max($en1, $en2) * 1e9}]
     mongmrc::figure en1_nv [expr {$en1 * 1e9}]
     mongmrc::figure en2_nv [expr {$en2 * 1e9}]

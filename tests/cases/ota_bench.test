@@ -19,7 +19,7 @@ proc run_bench {name model} {
     }
     set kit [file join $env(PDK_ROOT) $env(PDK) libs.tech combined sky130.lib.spice]
     set text [string map [list $include ".lib $kit tt\n.param vdd = 1.8\n.include $model"] $text]
-    set text [string map [list "../build/" "$root/build/"] $text]
+    set text [string map [list "../build/" "$root/build/" "../spice/" "$root/spice/"] $text]
     set channel [open [file join $folder run.sp] w]
     puts $channel $text
     close $channel

@@ -2,17 +2,17 @@ package require Tcl 8.6
 source [file join [file dirname [info script]] mongmrc.tcl]
 
 namespace eval mongmrc::tester {
-    variable miller_fixed_pf 29.9   ;# section 1, section 2 scales with it
-    variable miller_unit_pf 4.14
+    variable miller_base_pf 28.8    ;# section 1 at code 0, section 2 scales with it
+    variable miller_ratio 1.076     ;# Cc(n) = miller_base_pf * miller_ratio^n
     variable corner_per_wu 0.98     ;# a 5% rise of wu moves the corner 4.9%
-    variable c1_per_miller 3        ;# well-shaped C1 code per Miller step
-    variable gain_per_c1_db 0.2     ;# gain at 700 kHz per C1 step
+    variable c1_per_miller 2        ;# well-shaped C1 code per Miller step
+    variable gain_per_c1_db 0.27    ;# gain at 700 kHz per C1 step
 }
 
 proc mongmrc::tester::miller_pf {tcc} {
-    variable miller_fixed_pf
-    variable miller_unit_pf
-    return [expr {$miller_fixed_pf + $miller_unit_pf * $tcc}]
+    variable miller_base_pf
+    variable miller_ratio
+    return [expr {$miller_base_pf * pow($miller_ratio, $tcc)}]
 }
 
 proc mongmrc::tester::clamp {code top} {
@@ -53,13 +53,14 @@ proc mongmrc::tester::reading {cache_name command tc1 tcc} {
 }
 
 # Miller code that brings a corner read at code tcc to 1 MHz. The corner
-# goes as wu, so as 1/Cc, to the power corner_per_wu.
+# goes as wu, so as 1/Cc, to the power corner_per_wu, and every Miller step
+# multiplies Cc by miller_ratio, so the code is the log of the needed ratio.
 proc mongmrc::tester::miller_code {f3db_hz tcc} {
     variable corner_per_wu
-    variable miller_fixed_pf
-    variable miller_unit_pf
+    variable miller_base_pf
+    variable miller_ratio
     set target [expr {[miller_pf $tcc] * pow($f3db_hz / $mongmrc::corner_hz, 1.0 / $corner_per_wu)}]
-    return [clamp [expr {round(($target - $miller_fixed_pf) / $miller_unit_pf)}] 7]
+    return [clamp [expr {round(log($target / $miller_base_pf) / log($miller_ratio))}] 7]
 }
 
 # Picks tc1 and tcc from the -3 dB frequency and the gain at 700 kHz that the

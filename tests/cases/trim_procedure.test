@@ -29,17 +29,18 @@ proc trim_table {name} {
     mongmrc::tester::trim [list lookup $name]
 }
 
-# A part in closed form. The corner goes as 1/Cc(tcc) times speed, the gain
-# at 700 kHz rises by per_step for each C1 code above the well-shaped one
-# (best at tcc 3, three codes more for each Miller step), and a drooping
-# shape pulls the corner down by bias per dB.
-proc closed_form {speed best {per_step 0.2} {bias 0.0}} {
+# A part in closed form. The corner goes as 1/Cc(tcc) to the power 0.98
+# times speed, with Cc rising 1.072 times a Miller step, the gain at 700 kHz
+# rises by per_step for each C1 code above the well-shaped one (best at tcc
+# 3, two codes more for each Miller step), and a drooping shape pulls the
+# corner down by bias per dB.
+proc closed_form {speed best {per_step 0.27} {bias 0.0}} {
     set ideal [expr {-10.0 * log10(1.0 + pow(0.7, 8))}]
     set rows {}
     for {set tcc 0} {$tcc < 8} {incr tcc} {
         for {set tc1 0} {$tc1 < 16} {incr tc1} {
-            set error [expr {$per_step * ($tc1 - $best - 3 * ($tcc - 3))}]
-            set corner [expr {1e6 * $speed * pow(42.32 / (29.9 + 4.14 * $tcc), 0.98)}]
+            set error [expr {$per_step * ($tc1 - $best - 2 * ($tcc - 3))}]
+            set corner [expr {1e6 * $speed * pow(1.072, 0.98 * (3 - $tcc))}]
             if {$error < 0} {
                 set corner [expr {$corner * (1.0 + $bias * $error)}]
             }
@@ -69,15 +70,20 @@ test trimproc-nominal {a part already at 1 MHz keeps its nominal codes} -body {
     codes [trim_table part]
 } -result {7 3 2 2}
 
-test trimproc-fast {a part 20% fast takes two more Miller codes} -body {
+test trimproc-fast {a part 20% fast takes three more Miller codes} -body {
     load_table part [closed_form 1.2 7]
     codes [trim_table part]
-} -result {13 5 3 3}
+} -result {13 6 3 3}
 
-test trimproc-slow {a part 20% slow takes two fewer Miller codes} -body {
+test trimproc-slow {a part 20% slow takes three fewer Miller codes} -body {
     load_table part [closed_form 0.8 7]
     codes [trim_table part]
-} -result {1 1 3 3}
+} -result {1 0 2 2}
+
+test trimproc-fast-small {a part 10% fast takes one more Miller code} -body {
+    load_table part [closed_form 1.1 7]
+    codes [trim_table part]
+} -result {9 4 3 3}
 
 test trimproc-shape {a part drooping at nominal codes takes a higher C1 code} -body {
     load_table part [closed_form 1.0 9]
@@ -90,20 +96,20 @@ test trimproc-peaked {a part peaked at nominal codes takes a lower C1 code} -bod
 } -result {5 3 3 3}
 
 test trimproc-slope {a steeper gain per C1 step is found from two readings} -body {
-    load_table part [closed_form 1.0 9 0.3]
+    load_table part [closed_form 1.0 9 0.4]
     codes [trim_table part]
 } -result {9 3 4 4}
 
 test trimproc-neighbour {the neighbour step undoes a corner read through a droop} -body {
-    load_table part [closed_form 1.05 12 0.2 0.08]
+    load_table part [closed_form 1.03 12 0.27 0.05]
     set result [trim_table part]
     list {*}[codes $result] [format %.4f [expr {[dict get $result f3db_hz] / 1e6}]]
-} -result {15 4 3 3 0.9582}
+} -result {12 3 4 4 1.0300}
 
 test trimproc-reached {the result carries the corner and gain of its codes} -body {
     load_table part [closed_form 1.2 7]
     set result [trim_table part]
-    set row [lookup part 13 5]
+    set row [lookup part 13 6]
     list [expr {[dict get $result f3db_hz] == [dict get $row f3db_hz]}] \
         [expr {[dict get $result gain_700k_db] == [dict get $row gain_700k_db]}]
 } -result {1 1}
@@ -209,8 +215,8 @@ test trimproc-not-dict {a reading that is no dict fails} -body {
 } -returnCodes error -result {measurement at tc1 7 tcc 3 is not a dict: f3db_hz 1.0e6 gain_700k_db}
 
 test trimproc-later {a garbled reading after the first fails too} -body {
-    mongmrc::tester::trim [list garbled_at 5 {f3db_hz {} gain_700k_db -0.24}]
-} -returnCodes error -match glob -result {measurement at tc1 * tcc 5 gives f3db_hz as "", not a number}
+    mongmrc::tester::trim [list garbled_at 6 {f3db_hz {} gain_700k_db -0.24}]
+} -returnCodes error -match glob -result {measurement at tc1 * tcc 6 gives f3db_hz as "", not a number}
 
 test trimproc-measure-fails {a measuring command that fails is named in the error} -body {
     mongmrc::tester::trim [list lookup no_such_part]

@@ -1,9 +1,9 @@
-source [file join [file dirname [info script]] .. tcl mongmrc.tcl]
+source [file join [file dirname [info script]] .. tcl trim.tcl]
 
 # Two 0.2 Vppd tones after power-down release at 1 us. The window starts at
 # 11 us and holds 4 periods of 200 kHz and 80 of 4 MHz.
 mongmrc::main {
-    lassign [mongmrc::trim] picked
+    set picked [mongmrc::tester::trim_part]
     set sources {
         "vsigp sigp tonep dc 0 sin(0 0.05 200k)"
         "vsigp4 tonep 0 dc {vdd / 2} sin({vdd / 2} 0.05 4meg)"

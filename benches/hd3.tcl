@@ -1,8 +1,8 @@
-source [file join [file dirname [info script]] .. tcl mongmrc.tcl]
+source [file join [file dirname [info script]] .. tcl trim.tcl]
 
 # 0.8 Vppd at 100 kHz. The window holds the last two periods of 50 us.
 mongmrc::main {
-    lassign [mongmrc::trim] picked
+    set picked [mongmrc::tester::trim_part]
     set sources {
         "vsigp sigp 0 dc {vdd / 2} sin({vdd / 2} 0.2 100k)"
         "vsign sign 0 dc {vdd / 2} sin({vdd / 2} -0.2 100k)"

@@ -1,9 +1,9 @@
-source [file join [file dirname [info script]] .. tcl mongmrc.tcl]
+source [file join [file dirname [info script]] .. tcl trim.tcl]
 
 # Compression of a 0.8 Vppd tone against 0.08 Vppd across the band, and of
 # smaller tones at 700 kHz, trimmed.
 mongmrc::main {
-    lassign [mongmrc::trim] picked
+    set picked [mongmrc::tester::trim_part]
     set tc1 [dict get $picked tc1]
     set tcc [dict get $picked tcc]
     foreach freq {200e3 300e3 400e3 500e3 600e3 700e3 800e3} {

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] .. tcl mongmrc.tcl]
+source [file join [file dirname [info script]] .. tcl trim.tcl]
 
 # Op-amp input noise: the cell alone in its section's loop, with noiseless
 # resistors and capacitors from the testbench and a source in series with one
@@ -31,7 +31,7 @@ proc opamp_noise {name c1 cc load} {
 }
 
 mongmrc::main {
-    lassign [mongmrc::trim] picked
+    set picked [mongmrc::tester::trim_part]
     set text [join [list [mongmrc::deck_head "mongmrc noise"] \
         ".param tc1 = [dict get $picked tc1] tcc = [dict get $picked tcc]" \
         "vsig sigp sign dc 0 ac 1" "vsign sign 0 dc {vdd / 2}" "vpdrv pdrv 0 0" \

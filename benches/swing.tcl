@@ -1,9 +1,9 @@
-source [file join [file dirname [info script]] .. tcl mongmrc.tcl]
+source [file join [file dirname [info script]] .. tcl trim.tcl]
 
 # Stage 1 slews on its Miller capacitor high in the band, so a large tone
 # comes out smaller than a small one and turns triangular.
 mongmrc::main {
-    lassign [mongmrc::trim] picked
+    set picked [mongmrc::tester::trim_part]
     set tc1 [dict get $picked tc1]
     set tcc [dict get $picked tcc]
     set small [mongmrc::tone_run small 0.08 700e3 $tc1 $tcc]

@@ -133,6 +133,28 @@ proc mongmrc::tester::trim {measure} {
         measurements [dict size $readings]]
 }
 
+# ON THE TRANSISTORS
+
+# One AC run of the whole filter for each code pair the procedure asks for,
+# each in its own deck, as a tester measures the part.
+proc mongmrc::tester::measure_part {tc1 tcc} {
+    variable runs
+    incr runs
+    set row [lindex [mongmrc::sweep_codes tester_$runs [list [list $tc1 $tcc]]] 0]
+    mongmrc::note [format "measured tc1 %d tcc %d: %.4f MHz, %.3f dB at 700 kHz" \
+        $tc1 $tcc [expr {[dict get $row f3db_hz] / 1e6}] [dict get $row gain_700k_db]]
+    return $row
+}
+
+# The trim procedure on the filter in the bench, for every bench that needs
+# it trimmed. Returns what trim returns.
+proc mongmrc::tester::trim_part {} {
+    variable runs 0
+    set result [trim mongmrc::tester::measure_part]
+    mongmrc::note "kept tc1 [dict get $result tc1] tcc [dict get $result tcc] after [dict get $result measurements] measurements"
+    return $result
+}
+
 # CODE TABLES
 
 # Reads a table of every code pair, one pair a line. Lines starting with #

@@ -220,6 +220,66 @@ test trimproc-no-command {no measuring command fails} -body {
     mongmrc::tester::trim {}
 } -returnCodes error -result {no measuring command}
 
+# ON THE TRANSISTORS
+# The AC sweep is stood in for by the closed-form part, so that the bench's
+# own procedure runs with its decks, counts and notes.
+
+proc stand_in_sweep {name pairs} {
+    global decks
+    lappend decks $name
+    set rows {}
+    foreach pair $pairs {
+        lassign $pair tc1 tcc
+        lappend rows [lookup part $tc1 $tcc]
+    }
+    return $rows
+}
+
+proc slurp {file} {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc run_part {speed} {
+    global decks
+    set decks {}
+    load_table part [closed_form $speed 7]
+    set folder [makeDirectory trim_part_run]
+    file delete [file join $folder bench.log]
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    rename mongmrc::sweep_codes sweep_codes_saved
+    rename stand_in_sweep mongmrc::sweep_codes
+    set status [catch {mongmrc::tester::trim_part} result]
+    rename mongmrc::sweep_codes stand_in_sweep
+    rename sweep_codes_saved mongmrc::sweep_codes
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    if {$status} {
+        error $result
+    }
+    set log [split [string trim [slurp [file join $folder bench.log]]] \n]
+    return [list $result $log]
+}
+
+test trimpart-fast {a part 20% fast: one deck for each measurement, the codes kept in the log} -body {
+    lassign [run_part 1.2] result log
+    list [dict get $result tc1] [dict get $result tcc] [dict get $result measurements] $decks \
+        [llength $log] [lindex $log 0] [lindex $log end]
+} -result {13 5 3 {tester_1 tester_2 tester_3} 4 {measured tc1 7 tcc 3: 1.2000 MHz, -0.243 dB at 700 kHz} {kept tc1 13 tcc 5 after 3 measurements}}
+
+test trimpart-fails {a failed measurement fails the bench} -body {
+    load_table part {}
+    rename mongmrc::sweep_codes sweep_codes_saved
+    proc mongmrc::sweep_codes {name pairs} {error "ngspice failed on $name"}
+    set status [catch {mongmrc::tester::trim_part} message]
+    rename mongmrc::sweep_codes {}
+    rename sweep_codes_saved mongmrc::sweep_codes
+    list $status $message
+} -result {1 {measurement at tc1 7 tcc 3 failed: ngspice failed on tester_1}}
+
 # BAD TABLES
 
 set good [table_text [closed_form 1.0 7]]

@@ -249,6 +249,62 @@ proc mongmrc::reach {table} {
     return [dict create lowest_hz $lowest highest_hz $highest]
 }
 
+# Largest corner ratio between adjacent Miller codes, in percent. Each Miller
+# code stands at its best-shaped C1 code, the one with the smallest shape
+# error (the lower code on a tie). Every code pair must be in the table once.
+proc mongmrc::miller_step {table} {
+    set best {}
+    set seen {}
+    foreach row $table {
+        set error [shape_error $row]
+        set tc1 [dict get $row tc1]
+        set tcc [dict get $row tcc]
+        set f [dict get $row f3db_hz]
+        if {![string is integer -strict $tc1] || $tc1 < 0 || $tc1 > 15
+                || ![string is integer -strict $tcc] || $tcc < 0 || $tcc > 7} {
+            error "trim row at tc1 $tc1 tcc $tcc is no code pair"
+        }
+        if {$f != $f || $f > 1e30} {
+            error "trim row at tc1 $tc1 tcc $tcc with a corner of $f"
+        }
+        if {[dict exists $seen $tc1,$tcc]} {
+            error "trim table holds tc1 $tc1 tcc $tcc twice"
+        }
+        dict set seen $tc1,$tcc 1
+        if {![dict exists $best $tcc] || $error < [dict get $best $tcc error]
+                || ($error == [dict get $best $tcc error] && $tc1 < [dict get $best $tcc tc1])} {
+            dict set best $tcc [dict create tc1 $tc1 error $error f3db_hz $f]
+        }
+    }
+    for {set tcc 0} {$tcc < 8} {incr tcc} {
+        if {![dict exists $best $tcc]} {
+            error "trim table has no row at Miller code $tcc"
+        }
+        for {set tc1 0} {$tc1 < 16} {incr tc1} {
+            if {![dict exists $seen $tc1,$tcc]} {
+                error "trim table lacks tc1 $tc1 tcc $tcc"
+            }
+        }
+    }
+
+    set step 1.0
+    set worst ""
+    for {set tcc 0} {$tcc < 7} {incr tcc} {
+        set lower [dict get $best $tcc f3db_hz]
+        set upper [dict get $best [expr {$tcc + 1}] f3db_hz]
+        set ratio [expr {max($lower / $upper, $upper / $lower)}]
+        if {$worst eq "" || $ratio > $step} {
+            set step $ratio
+            set worst $tcc
+        }
+    }
+    set codes {}
+    dict for {tcc pick} [lsort -stride 2 -integer -index 0 $best] {
+        lappend codes [list $tcc [dict get $pick tc1] [dict get $pick f3db_hz]]
+    }
+    return [dict create step_pct [expr {100.0 * ($step - 1.0)}] tcc $worst codes $codes]
+}
+
 proc mongmrc::code_sources {tc1 tcc} {
     set vdd [setting VDD]
     set lines {}

@@ -193,6 +193,87 @@ test reach-garbled {a corner that is not a number fails} -body {
     mongmrc::reach [list [row 7 3 1.0e6 -0.24] [row 8 3 abc -0.24]]
 } -returnCodes error -match glob -result {trim row with a corner of abc}
 
+# MILLER STEP
+
+# Every code pair, the Miller codes at the given corners. The best-shaped C1
+# code at Miller code k is 2k, and each C1 code away from it moves the corner
+# by 3%, so a wrong pick reads a different step.
+proc step_table {corners} {
+    set ideal [expr {-10.0 * log10(1.0 + pow(0.7, 8))}]
+    set rows {}
+    for {set tcc 0} {$tcc < 8} {incr tcc} {
+        for {set tc1 0} {$tc1 < 16} {incr tc1} {
+            set away [expr {$tc1 - 2 * $tcc}]
+            lappend rows [row $tc1 $tcc [expr {[lindex $corners $tcc] * (1.0 + 0.03 * $away)}] \
+                [expr {$ideal + 0.1 * $away}]]
+        }
+    }
+    return $rows
+}
+
+test step-known {falling corners, the largest step first} -body {
+    set step [mongmrc::miller_step [step_table {1.30e6 1.20e6 1.12e6 1.05e6 1.00e6 0.95e6 0.90e6 0.86e6}]]
+    list [format %.3f [dict get $step step_pct]] [dict get $step tcc] [lindex [dict get $step codes] 3]
+} -result {8.333 0 {3 6 1050000.0}}
+
+test step-last {the largest step last, and the same corners rising} -body {
+    set corners {1.40e6 1.30e6 1.21e6 1.13e6 1.06e6 1.00e6 0.95e6 0.85e6}
+    set falling [mongmrc::miller_step [step_table $corners]]
+    set rising [mongmrc::miller_step [step_table [lreverse $corners]]]
+    list [format %.3f [dict get $falling step_pct]] [dict get $falling tcc] \
+        [format %.3f [dict get $rising step_pct]] [dict get $rising tcc]
+} -result {11.765 6 11.765 0}
+
+test step-order {rows in any order give the same step} -body {
+    set table [step_table {1.40e6 1.30e6 1.21e6 1.13e6 1.06e6 1.00e6 0.95e6 0.85e6}]
+    expr {[dict get [mongmrc::miller_step $table] step_pct] == [dict get [mongmrc::miller_step [lreverse $table]] step_pct]}
+} -result 1
+
+test step-tie {of two codes equally near the shape, the lower one counts, in both orders} -body {
+    set table [step_table {1.40e6 1.30e6 1.21e6 1.13e6 1.06e6 1.00e6 0.95e6 0.85e6}]
+    set gain [expr {-10.0 * log10(1.0 + pow(0.7, 8)) + 0.1}]
+    set table [lreplace $table 53 55 [row 5 3 1.12e6 $gain] [row 6 3 1.13e6 $gain] [row 7 3 1.14e6 [expr {$gain + 0.1}]]]
+    list [lrange [lindex [dict get [mongmrc::miller_step $table] codes] 3] 0 1] \
+        [lrange [lindex [dict get [mongmrc::miller_step [lreverse $table]] codes] 3] 0 1]
+} -result {{3 5} {3 5}}
+
+test step-no-miller {a table without one Miller code fails} -body {
+    set table [lmap r [step_table {1.3e6 1.2e6 1.1e6 1.0e6 0.95e6 0.9e6 0.85e6 0.8e6}] {
+        if {[dict get $r tcc] == 5} continue
+        set r
+    }]
+    mongmrc::miller_step $table
+} -returnCodes error -result {trim table has no row at Miller code 5}
+
+test step-lacks-pair {a table without one pair fails} -body {
+    mongmrc::miller_step [lreplace [step_table {1.3e6 1.2e6 1.1e6 1.0e6 0.95e6 0.9e6 0.85e6 0.8e6}] 40 40]
+} -returnCodes error -result {trim table lacks tc1 8 tcc 2}
+
+test step-twice {a pair listed twice fails} -body {
+    set table [step_table {1.3e6 1.2e6 1.1e6 1.0e6 0.95e6 0.9e6 0.85e6 0.8e6}]
+    mongmrc::miller_step [linsert $table 0 [lindex $table 20]]
+} -returnCodes error -result {trim table holds tc1 4 tcc 1 twice}
+
+test step-garbled {garbled rows fail} -body {
+    set table [step_table {1.3e6 1.2e6 1.1e6 1.0e6 0.95e6 0.9e6 0.85e6 0.8e6}]
+    set results {}
+    foreach bad [list [row 4 1 abc -0.2] [row 4 1 NaN -0.2] [row 4 1 1.1e6 -0.2x] [row 4 8 1.1e6 -0.2] \
+            [row 4.5 1 1.1e6 -0.2] [dict create tc1 4 tcc 1 f3db_hz 1.1e6]] {
+        catch {mongmrc::miller_step [lreplace $table 20 20 $bad]} message
+        lappend results $message
+    }
+    join $results \n
+} -result {trim row with a corner of abc
+trim row at tc1 4 tcc 1 with a corner of NaN
+gain at 700 kHz of -0.2x is not a number
+trim row at tc1 4 tcc 8 is no code pair
+trim row at tc1 4.5 tcc 1 is no code pair
+trim row without peaking_db}
+
+test step-empty {an empty table fails} -body {
+    mongmrc::miller_step {}
+} -returnCodes error -result {trim table has no row at Miller code 0}
+
 # TONES
 
 proc sampled {step stop components} {

@@ -48,7 +48,7 @@ proc reversed_values {} {
 
 test table-row {one corner's figures, codes as integers} -body {
     table_line [generate $values] ss_hot
-} -result {| ss_hot | 1 | 0 | 0.745 | 0.985 | -1.5 | 0.435 | 0.986 | 0.00 | 48.0 | -0.26 |}
+} -result {| ss_hot | 1 | 0 | 0.745 | 0.985 | -1.5 | 0.435 | 0.986 | 14.2 | 0.00 | 48.0 | -0.26 |}
 
 test table-run {the page names its target, its run and its netlist} -body {
     set text [generate $values]
@@ -81,6 +81,15 @@ test table-short {a corner without one of its rows fails} -body {
     set text [regsub -line {^trim_reach_high,ff_cold,.*$} [slurp $values] {}]
     generate [makeFile $text trim_values_short.csv]
 } -returnCodes error -match glob -result {trim_table: *lacks trim_reach_high at ff_cold}
+
+test table-no-step {a corner without its Miller step fails} -body {
+    set text [regsub -line {^trim_step,ss_hot,.*$} [slurp $values] {}]
+    generate [makeFile $text trim_values_no_step.csv]
+} -returnCodes error -match glob -result {trim_table: *lacks trim_step at ss_hot}
+
+test table-step-garbled {a Miller step that is not a number fails} -body {
+    generate [makeFile [string map {12.874 12.8x4} [slurp $values]] trim_values_step.csv]
+} -returnCodes error -match glob -result {trim_table: garbled line*trim_step,ff_cold*}
 
 test table-code {a code that is not a whole number fails} -body {
     generate [makeFile [string map {trim_code_cc,ff_cold,7 trim_code_cc,ff_cold,6.5} [slurp $values]] trim_values_code.csv]

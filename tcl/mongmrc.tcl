@@ -633,6 +633,113 @@ proc mongmrc::falls {times values start level} {
     error "waveform never falls through $level"
 }
 
+# Linear interpolation of a sampled waveform at time t.
+proc mongmrc::value_at {times values t} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "a waveform needs matching time and value lists"
+    }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t lies outside the waveform"
+    }
+    set ta ""
+    foreach tb $times vb $values {
+        if {$ta ne "" && $tb >= $t} {
+            if {$tb == $ta} {
+                return $vb
+            }
+            return [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
+        }
+        set ta $tb
+        set va $vb
+    }
+}
+
+# Samples of an approach to final from t0 on, as pairs of time and distance
+# from final. The stretch ends before the first sample that lies within floor
+# of final or on its other side.
+proc mongmrc::approach {times values final t0 floor} {
+    if {[llength $times] != [llength $values]} {
+        error "a waveform needs matching time and value lists"
+    }
+    foreach number [list $final $floor $t0] {
+        if {![string is double -strict $number] || $number != $number || abs($number) > 1e30} {
+            error "approach needs numbers, not $number"
+        }
+    }
+    if {$floor <= 0} {
+        error "approach needs a floor above zero"
+    }
+    set stretch {}
+    set sign ""
+    foreach t $times v $values {
+        foreach number [list $t $v] {
+            if {![string is double -strict $number] || $number != $number || abs($number) > 1e30} {
+                error "waveform sample $number is not a number"
+            }
+        }
+        if {$t < $t0} continue
+        set distance [expr {$v - $final}]
+        if {$sign eq ""} {
+            set sign [expr {$distance < 0 ? -1 : 1}]
+        }
+        if {$sign * $distance <= $floor} break
+        lappend stretch [list $t [expr {abs($distance)}]]
+    }
+    return $stretch
+}
+
+# Time constant of an exponential approach to final, from a least-squares
+# line through ln|v - final| against time over the stretch of approach.
+proc mongmrc::time_constant {times values final t0 floor} {
+    set stretch [approach $times $values $final $t0 $floor]
+    set count [llength $stretch]
+    if {$count < 5} {
+        error "only $count samples lie more than $floor from $final after $t0, too few to fit"
+    }
+    set t_sum 0.0
+    set y_sum 0.0
+    foreach point $stretch {
+        lassign $point t distance
+        set t_sum [expr {$t_sum + $t}]
+        set y_sum [expr {$y_sum + log($distance)}]
+    }
+    set t_mean [expr {$t_sum / $count}]
+    set y_mean [expr {$y_sum / $count}]
+    set num 0.0
+    set den 0.0
+    foreach point $stretch {
+        lassign $point t distance
+        set num [expr {$num + ($t - $t_mean) * (log($distance) - $y_mean)}]
+        set den [expr {$den + ($t - $t_mean) ** 2}]
+    }
+    if {$den <= 0} {
+        error "the stretch of approach spans no time"
+    }
+    set slope [expr {$num / $den}]
+    if {$slope >= 0} {
+        error "the distance from final does not shrink after $t0"
+    }
+    return [expr {-1.0 / $slope}]
+}
+
+# Time constant of the common-mode settling after clamp release. The fit
+# starts 0.2 us after release, past the clamp's own switching, and runs down
+# to 3 mV from final. A common mode already within 3 mV by then is fitted
+# from the release itself. One that never lies more than 3 mV from final for
+# five samples after release has nothing to fit: tau is given as 0, and the
+# window as empty, so that the record says so rather than failing the bench.
+proc mongmrc::release_tau {times values final release} {
+    set floor 3e-3
+    foreach start [list [expr {$release + 0.2e-6}] $release] {
+        set stretch [approach $times $values $final $start $floor]
+        if {[llength $stretch] >= 5} {
+            return [dict create tau_s [time_constant $times $values $final $start $floor] \
+                from_s $start to_s [lindex $stretch end 0] points [llength $stretch]]
+        }
+    }
+    return [dict create tau_s 0.0 from_s $release to_s $release points 0]
+}
+
 # LOOP GAIN BY DOUBLE INJECTION
 
 # Loop gain at a break from a voltage and a current injection there

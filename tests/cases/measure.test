@@ -415,6 +415,81 @@ test falls-never {a rising ramp never falls} -body {
     mongmrc::falls {0 1e-6 2e-6} {0 1 1.8} 0 0.9
 } -returnCodes error -match glob -result {waveform never falls*}
 
+# Exponential approach to final from final + offset, starting at start.
+proc approach_wave {tau start offset {final 0.9} {step 5e-9} {stop 30e-6}} {
+    set times {}
+    set values {}
+    set count [expr {int(round($stop / $step))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $step}]
+        lappend times $t
+        lappend values [expr {$t < $start ? $final + $offset : $final + $offset * exp(-($t - $start) / $tau)}]
+    }
+    return [list $times $values]
+}
+
+test tau-falling {0.24 V above final, tau 1.15 us} -body {
+    lassign [approach_wave 1.15e-6 2e-6 0.24] times values
+    near [mongmrc::time_constant $times $values 0.9 2.2e-6 3e-3] 1.15e-6 0.023e-6
+} -result 1
+
+test tau-rising {0.3 V below final, tau 0.5 us} -body {
+    lassign [approach_wave 0.5e-6 2e-6 -0.3] times values
+    near [mongmrc::time_constant $times $values 0.9 2.2e-6 3e-3] 0.5e-6 0.01e-6
+} -result 1
+
+test tau-release {after release the fit starts 0.2 us later and ends at 3 mV} -body {
+    lassign [approach_wave 1.15e-6 2e-6 0.24] times values
+    set fit [mongmrc::release_tau $times $values 0.9 2e-6]
+    list [near [dict get $fit tau_s] 1.15e-6 0.023e-6] [near [dict get $fit from_s] 2.2e-6 1e-12] \
+        [near [dict get $fit to_s] [expr {2e-6 + 1.15e-6 * log(0.24 / 3e-3)}] 10e-9]
+} -result {1 1 1}
+
+test tau-fast {settled within 3 mV by 0.2 us after release, fitted from release} -body {
+    lassign [approach_wave 30e-9 2e-6 -0.05] times values
+    set fit [mongmrc::release_tau $times $values 0.9 2e-6]
+    list [near [dict get $fit tau_s] 30e-9 0.6e-9] [near [dict get $fit from_s] 2e-6 1e-12]
+} -result {1 1}
+
+test tau-none {never 3 mV from final after release gives 0 and no samples} -body {
+    lassign [approach_wave 1e-6 2e-6 2e-3] times values
+    set fit [mongmrc::release_tau $times $values 0.9 2e-6]
+    list [dict get $fit tau_s] [dict get $fit points]
+} -result {0.0 0}
+
+test tau-few {four samples are too few to fit} -body {
+    mongmrc::time_constant {0 1e-6 2e-6 3e-6 4e-6} {0.5 0.3 0.2 0.15 0.101} 0.1 0 3e-3
+} -returnCodes error -match glob -result {only 4 samples lie more than 3e-3 from 0.1*}
+
+test tau-garbled {a sample that is not a number fails} -body {
+    lassign [approach_wave 1e-6 2e-6 0.2] times values
+    lset values 500 abc
+    mongmrc::time_constant $times $values 0.9 2.2e-6 3e-3
+} -returnCodes error -result {waveform sample abc is not a number}
+
+test tau-nan {a NaN sample fails} -body {
+    lassign [approach_wave 1e-6 2e-6 0.2] times values
+    lset values 500 NaN
+    mongmrc::release_tau $times $values 0.9 2e-6
+} -returnCodes error -result {waveform sample NaN is not a number}
+
+test tau-growing {a distance that grows fails} -body {
+    lassign [approach_wave -2e-6 2e-6 0.01 0.9 5e-9 4e-6] times values
+    mongmrc::time_constant $times $values 0.9 2.2e-6 3e-3
+} -returnCodes error -match glob -result {the distance from final does not shrink*}
+
+test tau-lists {time and value lists of different lengths fail} -body {
+    mongmrc::time_constant {0 1 2 3 4 5} {1 0.5 0.25 0.12 0.06} 0 0 1e-3
+} -returnCodes error -result {a waveform needs matching time and value lists}
+
+test value-ramp {a ramp read between samples} -body {
+    list [mongmrc::value_at {0 1e-6 2e-6} {0.0 1.0 3.0} 1.5e-6] [mongmrc::value_at {0 1e-6 2e-6} {0.0 1.0 3.0} 0]
+} -result {2.0 0.0}
+
+test value-outside {a time past the end fails} -body {
+    mongmrc::value_at {0 1e-6 2e-6} {0.0 1.0 3.0} 3e-6
+} -returnCodes error -result {time 3e-6 lies outside the waveform}
+
 # FILES
 
 test columns-garbled {a garbled line fails} -body {

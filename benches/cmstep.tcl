@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] .. tcl mongmrc.tcl]
+source [file join [file dirname [info script]] .. tcl trim.tcl]
 
 # Samples of a waveform between t0 and t1.
 proc window {times values t0 t1} {
@@ -13,36 +13,30 @@ proc window {times values t0 t1} {
     return [list $ts $vs]
 }
 
-# Release at 1 us, then four steps 15 us apart: the input common mode up by
-# 0.1 V and back, then vcm up by 50 mV and back. The vcm step is the Norton
-# form of a 50 mV step behind the fixture's 1 kohm (50 uA into vcm).
-set steps {10e-6 input 25e-6 input 40e-6 vcm 55e-6 vcm}
-set stop 70e-6
+# Release at 1 us, then six steps 15 us apart: the input common mode up by
+# 0.1 V and back, down by 0.1 V and back, then vcm up by 50 mV and back. The
+# vcm step is the Norton form of a 50 mV step behind the fixture's 1 kohm
+# (50 uA into vcm).
+set steps {10e-6 input 25e-6 input 40e-6 input 55e-6 input 70e-6 vcm 85e-6 vcm}
+set stop 100e-6
 set final_window 2e-6
 
 mongmrc::main {
-    # The Miller code alone is searched, at the nominal C1 code, since a
-    # common-mode step does not depend on the passband shape and a full
-    # 128-pair search here would cost a sixth of the signoff run.
-    set pairs {}
-    for {set code 0} {$code < 8} {incr code} {
-        lappend pairs [list [dict get $mongmrc::nominal tc1] $code]
-    }
-    set picked [mongmrc::pick_codes [mongmrc::sweep_codes miller $pairs]]
+    set picked [mongmrc::tester::trim_part]
     set tc1 [dict get $picked tc1]
     set tcc [dict get $picked tcc]
-    mongmrc::note "cmstep at tc1 $tc1 tcc $tcc"
-    set sources {
-        "vsigp sigp 0 pwl(0 {vdd / 2} 10u {vdd / 2} 10.02u {vdd / 2 + 0.1} 25u {vdd / 2 + 0.1} 25.02u {vdd / 2})"
-        "vsign sign 0 pwl(0 {vdd / 2} 10u {vdd / 2} 10.02u {vdd / 2 + 0.1} 25u {vdd / 2 + 0.1} 25.02u {vdd / 2})"
-        "vpdrv pdrv 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)"
-        "icmstep 0 vcm pwl(0 0 40u 0 40.02u 50u 55u 50u 55.02u 0)"
-    }
+    set input "pwl(0 {vdd / 2} 10u {vdd / 2} 10.02u {vdd / 2 + 0.1} 25u {vdd / 2 + 0.1} 25.02u {vdd / 2}\
+        40u {vdd / 2} 40.02u {vdd / 2 - 0.1} 55u {vdd / 2 - 0.1} 55.02u {vdd / 2})"
+    set sources [list \
+        "vsigp sigp 0 $input" \
+        "vsign sign 0 $input" \
+        "vpdrv pdrv 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)" \
+        "icmstep 0 vcm pwl(0 0 70u 0 70.02u 50u 85u 50u 85.02u 0)"]
     set text [join [list [mongmrc::deck_head "mongmrc common-mode steps"] \
         ".param tc1 = $tc1 tcc = $tcc" {*}$sources \
         ".save v(outp) v(outn) v(xdut.midp) v(xdut.midn)" \
         ".control" "set wr_singlescale" \
-        "tran 5n 70u 0 5n" \
+        "tran 5n 100u 0 5n" \
         "linearize v(outp) v(outn) v(xdut.midp) v(xdut.midn)" \
         "let common1 = (v(xdut.midp) + v(xdut.midn)) / 2" \
         "let common2 = (v(outp) + v(outn)) / 2" \

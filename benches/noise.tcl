@@ -52,7 +52,7 @@ mongmrc::main {
     foreach pair [lrange [mongmrc::noise_shares $summary inoise_total] 0 5] {
         lassign $pair device share
         set line [format "noise share %.1f%% %s" [expr {$share * 100}] $device]
-        puts $line
+        puts stderr $line
         mongmrc::note $line
     }
 

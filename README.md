@@ -107,22 +107,22 @@ The specification's HD3 row holds at 100 kHz. The 700 kHz row (swing_700k, at mo
 
 ## Benches
 
-Every bench drives the filter through 50 ohm per side with real edges, feeds vcm from vdd/2 through 1 kohm and ibias from a separate supply, and loads the output with 25 kohm and 2 pF per side. Benches that need a trimmed filter run the trim search themselves (tcl/mongmrc.tcl).
+Every bench drives the filter through 50 ohm per side with real edges, feeds vcm from vdd/2 through 1 kohm and ibias from a separate supply, and loads the output with 25 kohm and 2 pF per side. Benches that need a trimmed filter run the trim procedure of tcl/trim.tcl themselves, as a tester would, with one AC run for each code pair it asks for (at most five), and log the kept codes in bench.log. Only the trim bench sweeps all 128 code pairs.
 
 | Bench | What it does | Figures |
 |---|---|---|
 | ac | AC at nominal codes | f3db_mhz |
-| trim | AC at all 128 code pairs, picks the pair nearest 1 MHz with a good shape | f3db_mhz, peaking_db, atten_4mhz_db, gain_700k_db, code_c1, code_cc, f3db_untrimmed_mhz, f3db_lowest_mhz, f3db_highest_mhz |
+| trim | AC at all 128 code pairs, picks the pair nearest 1 MHz with a good shape, and the largest corner ratio between adjacent Miller codes, each at its best-shaped C1 code | f3db_mhz, peaking_db, atten_4mhz_db, gain_700k_db, code_c1, code_cc, f3db_untrimmed_mhz, f3db_lowest_mhz, f3db_highest_mhz, step_max_pct |
 | trimproc | the trim procedure of tcl/trim.tcl, one AC run for each code pair it asks for | measurements, f3db_mhz, gain_700k_db, code_c1, code_cc |
 | func | pd released at 1 us with 0.2 Vppd tones at 200 kHz and 4 MHz, trimmed | gain_db, reject_db |
-| noise | .noise from 1 kHz to 1 MHz, each op-amp's input noise at 100 kHz, and the largest shares of the noise power by device | irn_uvrms, en_nv, en1_nv, en2_nv |
+| noise | .noise from 1 kHz to 1 MHz, trimmed, each op-amp's input noise at 100 kHz, and the largest shares of the noise power by device | irn_uvrms, en_nv, en1_nv, en2_nv |
 | hd3 | 0.8 Vppd at 100 kHz, trimmed | hd3_dbc |
 | swing | 0.8 and 0.08 Vppd at 700 kHz, trimmed | compress_700k_db, hd3_700k_dbc |
-| wake | pd released at tc1 = 15 and tcc = 7 with the input common mode 0.1 V high | t_wake_us, clamp_us |
+| wake | pd released at tc1 = 15 and tcc = 7, once with the input common mode 0.1 V high and once 0.1 V low, the worse run reported: settling, clamp time, output common mode at clamp release against final, and the time constant after release | t_wake_us, clamp_us, cm_release_mv, tau_us |
 | pd | pd raised during a 0.8 Vppd tone, vdd current averaged 20 to 50 us later | ipd_ua |
 | power | no signal | power_mw |
 | loop | the op-amp's own gain in the closed sections at every Miller code, the whole common-mode loop by double injection between the stage-2 drains and the join of sense, R2 and the next stage at Miller codes 0 and 7, the inner loop through R2 and the tail with the sense held, operating points | pm_dm_deg, pm_cm_deg, cm_inner, wu1_mhz, wu2_mhz |
-| cmstep | trimmed and active, the input common mode steps by 0.1 V and back, then vcm by 50 mV | t_cm_us, cm_excursion_mv |
+| cmstep | trimmed and active, the input common mode steps 0.1 V up and back and 0.1 V down and back, then vcm by 50 mV, 15 us apart | t_cm_us, cm_excursion_mv |
 | offset | operating point, 30 mismatch samples | vos_mv, stage common modes and stage-2 currents |
 | ota | the op-amp alone in each section's network and load with the real banks at Miller codes 0, 3 and 7 (also the bench of signoff/mongmrc_ota.toml) | pm_deg, wu, Zo and margin per section at code 3, a0_db |
 | bias | the bias block alone through a power-down release | currents, clamp_us, tbias_us |

@@ -8,8 +8,8 @@ proc wake_run {file shift} {
     set half [expr {[lindex $power_down 0] / 2.0}]
     set stop [lindex $times end]
 
-    # The deck changes the input common mode between its runs; a run at the
-    # wrong level would pass unnoticed.
+    # The deck changes the input common mode between its runs, so the level
+    # of each run is checked before anything is read from it.
     set level [mongmrc::mean $times $input [expr {$stop - 2e-6}] $stop]
     set expected [expr {[mongmrc::setting VDD] / 2.0 + $shift}]
     if {abs($level - $expected) > 0.01} {

@@ -726,8 +726,8 @@ proc mongmrc::time_constant {times values final t0 floor} {
 # starts 0.2 us after release, past the clamp's own switching, and runs down
 # to 3 mV from final. A common mode already within 3 mV by then is fitted
 # from the release itself. One that never lies more than 3 mV from final for
-# five samples after release has nothing to fit: tau is given as 0, and the
-# window as empty, so that the record says so rather than failing the bench.
+# five samples after release has nothing to fit, and tau is given as 0 with
+# no samples, so that the record says so rather than failing the bench.
 proc mongmrc::release_tau {times values final release} {
     set floor 3e-3
     foreach start [list [expr {$release + 0.2e-6}] $release] {

@@ -255,6 +255,62 @@ proc mongmrc::reach {table} {
     return [dict create lowest_hz $lowest highest_hz $highest]
 }
 
+# Largest corner ratio between adjacent Miller codes, in percent. Each Miller
+# code stands at its best-shaped C1 code, the one with the smallest shape
+# error (the lower code on a tie). Every code pair must be in the table once.
+proc mongmrc::miller_step {table} {
+    set best {}
+    set seen {}
+    foreach row $table {
+        set error [shape_error $row]
+        set tc1 [dict get $row tc1]
+        set tcc [dict get $row tcc]
+        set f [dict get $row f3db_hz]
+        if {![string is integer -strict $tc1] || $tc1 < 0 || $tc1 > 15
+                || ![string is integer -strict $tcc] || $tcc < 0 || $tcc > 7} {
+            error "trim row at tc1 $tc1 tcc $tcc is no code pair"
+        }
+        if {$f != $f || $f > 1e30} {
+            error "trim row at tc1 $tc1 tcc $tcc with a corner of $f"
+        }
+        if {[dict exists $seen $tc1,$tcc]} {
+            error "trim table holds tc1 $tc1 tcc $tcc twice"
+        }
+        dict set seen $tc1,$tcc 1
+        if {![dict exists $best $tcc] || $error < [dict get $best $tcc error]
+                || ($error == [dict get $best $tcc error] && $tc1 < [dict get $best $tcc tc1])} {
+            dict set best $tcc [dict create tc1 $tc1 error $error f3db_hz $f]
+        }
+    }
+    for {set tcc 0} {$tcc < 8} {incr tcc} {
+        if {![dict exists $best $tcc]} {
+            error "trim table has no row at Miller code $tcc"
+        }
+        for {set tc1 0} {$tc1 < 16} {incr tc1} {
+            if {![dict exists $seen $tc1,$tcc]} {
+                error "trim table lacks tc1 $tc1 tcc $tcc"
+            }
+        }
+    }
+
+    set step 1.0
+    set worst ""
+    for {set tcc 0} {$tcc < 7} {incr tcc} {
+        set lower [dict get $best $tcc f3db_hz]
+        set upper [dict get $best [expr {$tcc + 1}] f3db_hz]
+        set ratio [expr {max($lower / $upper, $upper / $lower)}]
+        if {$worst eq "" || $ratio > $step} {
+            set step $ratio
+            set worst $tcc
+        }
+    }
+    set codes {}
+    dict for {tcc pick} [lsort -stride 2 -integer -index 0 $best] {
+        lappend codes [list $tcc [dict get $pick tc1] [dict get $pick f3db_hz]]
+    }
+    return [dict create step_pct [expr {100.0 * ($step - 1.0)}] tcc $worst codes $codes]
+}
+
 proc mongmrc::code_sources {tc1 tcc} {
     set vdd [setting VDD]
     set lines {}
@@ -581,6 +637,113 @@ proc mongmrc::falls {times values start level} {
         set va $v
     }
     error "waveform never falls through $level"
+}
+
+# Linear interpolation of a sampled waveform at time t.
+proc mongmrc::value_at {times values t} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "a waveform needs matching time and value lists"
+    }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t lies outside the waveform"
+    }
+    set ta ""
+    foreach tb $times vb $values {
+        if {$ta ne "" && $tb >= $t} {
+            if {$tb == $ta} {
+                return $vb
+            }
+            return [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
+        }
+        set ta $tb
+        set va $vb
+    }
+}
+
+# Samples of an approach to final from t0 on, as pairs of time and distance
+# from final. The stretch ends before the first sample that lies within floor
+# of final or on its other side.
+proc mongmrc::approach {times values final t0 floor} {
+    if {[llength $times] != [llength $values]} {
+        error "a waveform needs matching time and value lists"
+    }
+    foreach number [list $final $floor $t0] {
+        if {![string is double -strict $number] || $number != $number || abs($number) > 1e30} {
+            error "approach needs numbers, not $number"
+        }
+    }
+    if {$floor <= 0} {
+        error "approach needs a floor above zero"
+    }
+    set stretch {}
+    set sign ""
+    foreach t $times v $values {
+        foreach number [list $t $v] {
+            if {![string is double -strict $number] || $number != $number || abs($number) > 1e30} {
+                error "waveform sample $number is not a number"
+            }
+        }
+        if {$t < $t0} continue
+        set distance [expr {$v - $final}]
+        if {$sign eq ""} {
+            set sign [expr {$distance < 0 ? -1 : 1}]
+        }
+        if {$sign * $distance <= $floor} break
+        lappend stretch [list $t [expr {abs($distance)}]]
+    }
+    return $stretch
+}
+
+# Time constant of an exponential approach to final, from a least-squares
+# line through ln|v - final| against time over the stretch of approach.
+proc mongmrc::time_constant {times values final t0 floor} {
+    set stretch [approach $times $values $final $t0 $floor]
+    set count [llength $stretch]
+    if {$count < 5} {
+        error "only $count samples lie more than $floor from $final after $t0, too few to fit"
+    }
+    set t_sum 0.0
+    set y_sum 0.0
+    foreach point $stretch {
+        lassign $point t distance
+        set t_sum [expr {$t_sum + $t}]
+        set y_sum [expr {$y_sum + log($distance)}]
+    }
+    set t_mean [expr {$t_sum / $count}]
+    set y_mean [expr {$y_sum / $count}]
+    set num 0.0
+    set den 0.0
+    foreach point $stretch {
+        lassign $point t distance
+        set num [expr {$num + ($t - $t_mean) * (log($distance) - $y_mean)}]
+        set den [expr {$den + ($t - $t_mean) ** 2}]
+    }
+    if {$den <= 0} {
+        error "the stretch of approach spans no time"
+    }
+    set slope [expr {$num / $den}]
+    if {$slope >= 0} {
+        error "the distance from final does not shrink after $t0"
+    }
+    return [expr {-1.0 / $slope}]
+}
+
+# Time constant of the common-mode settling after clamp release. The fit
+# starts 0.2 us after release, past the clamp's own switching, and runs down
+# to 3 mV from final. A common mode already within 3 mV by then is fitted
+# from the release itself. One that never lies more than 3 mV from final for
+# five samples after release has nothing to fit, and tau is given as 0 with
+# no samples, so that the record says so rather than failing the bench.
+proc mongmrc::release_tau {times values final release} {
+    set floor 3e-3
+    foreach start [list [expr {$release + 0.2e-6}] $release] {
+        set stretch [approach $times $values $final $start $floor]
+        if {[llength $stretch] >= 5} {
+            return [dict create tau_s [time_constant $times $values $final $start $floor] \
+                from_s $start to_s [lindex $stretch end 0] points [llength $stretch]]
+        }
+    }
+    return [dict create tau_s 0.0 from_s $release to_s $release points 0]
 }
 
 # LOOP GAIN BY DOUBLE INJECTION

@@ -193,6 +193,87 @@ test reach-garbled {a corner that is not a number fails} -body {
     mongmrc::reach [list [row 7 3 1.0e6 -0.24] [row 8 3 abc -0.24]]
 } -returnCodes error -match glob -result {trim row with a corner of abc}
 
+# MILLER STEP
+
+# Every code pair, the Miller codes at the given corners. The best-shaped C1
+# code at Miller code k is 2k, and each C1 code away from it moves the corner
+# by 3%, so a wrong pick reads a different step.
+proc step_table {corners} {
+    set ideal [expr {-10.0 * log10(1.0 + pow(0.7, 8))}]
+    set rows {}
+    for {set tcc 0} {$tcc < 8} {incr tcc} {
+        for {set tc1 0} {$tc1 < 16} {incr tc1} {
+            set away [expr {$tc1 - 2 * $tcc}]
+            lappend rows [row $tc1 $tcc [expr {[lindex $corners $tcc] * (1.0 + 0.03 * $away)}] \
+                [expr {$ideal + 0.1 * $away}]]
+        }
+    }
+    return $rows
+}
+
+test step-known {falling corners, the largest step first} -body {
+    set step [mongmrc::miller_step [step_table {1.30e6 1.20e6 1.12e6 1.05e6 1.00e6 0.95e6 0.90e6 0.86e6}]]
+    list [format %.3f [dict get $step step_pct]] [dict get $step tcc] [lindex [dict get $step codes] 3]
+} -result {8.333 0 {3 6 1050000.0}}
+
+test step-last {the largest step last, and the same corners rising} -body {
+    set corners {1.40e6 1.30e6 1.21e6 1.13e6 1.06e6 1.00e6 0.95e6 0.85e6}
+    set falling [mongmrc::miller_step [step_table $corners]]
+    set rising [mongmrc::miller_step [step_table [lreverse $corners]]]
+    list [format %.3f [dict get $falling step_pct]] [dict get $falling tcc] \
+        [format %.3f [dict get $rising step_pct]] [dict get $rising tcc]
+} -result {11.765 6 11.765 0}
+
+test step-order {rows in any order give the same step} -body {
+    set table [step_table {1.40e6 1.30e6 1.21e6 1.13e6 1.06e6 1.00e6 0.95e6 0.85e6}]
+    expr {[dict get [mongmrc::miller_step $table] step_pct] == [dict get [mongmrc::miller_step [lreverse $table]] step_pct]}
+} -result 1
+
+test step-tie {of two codes equally near the shape, the lower one counts, in both orders} -body {
+    set table [step_table {1.40e6 1.30e6 1.21e6 1.13e6 1.06e6 1.00e6 0.95e6 0.85e6}]
+    set gain [expr {-10.0 * log10(1.0 + pow(0.7, 8)) + 0.1}]
+    set table [lreplace $table 53 55 [row 5 3 1.12e6 $gain] [row 6 3 1.13e6 $gain] [row 7 3 1.14e6 [expr {$gain + 0.1}]]]
+    list [lrange [lindex [dict get [mongmrc::miller_step $table] codes] 3] 0 1] \
+        [lrange [lindex [dict get [mongmrc::miller_step [lreverse $table]] codes] 3] 0 1]
+} -result {{3 5} {3 5}}
+
+test step-no-miller {a table without one Miller code fails} -body {
+    set table [lmap r [step_table {1.3e6 1.2e6 1.1e6 1.0e6 0.95e6 0.9e6 0.85e6 0.8e6}] {
+        if {[dict get $r tcc] == 5} continue
+        set r
+    }]
+    mongmrc::miller_step $table
+} -returnCodes error -result {trim table has no row at Miller code 5}
+
+test step-lacks-pair {a table without one pair fails} -body {
+    mongmrc::miller_step [lreplace [step_table {1.3e6 1.2e6 1.1e6 1.0e6 0.95e6 0.9e6 0.85e6 0.8e6}] 40 40]
+} -returnCodes error -result {trim table lacks tc1 8 tcc 2}
+
+test step-twice {a pair listed twice fails} -body {
+    set table [step_table {1.3e6 1.2e6 1.1e6 1.0e6 0.95e6 0.9e6 0.85e6 0.8e6}]
+    mongmrc::miller_step [linsert $table 0 [lindex $table 20]]
+} -returnCodes error -result {trim table holds tc1 4 tcc 1 twice}
+
+test step-garbled {garbled rows fail} -body {
+    set table [step_table {1.3e6 1.2e6 1.1e6 1.0e6 0.95e6 0.9e6 0.85e6 0.8e6}]
+    set results {}
+    foreach bad [list [row 4 1 abc -0.2] [row 4 1 NaN -0.2] [row 4 1 1.1e6 -0.2x] [row 4 8 1.1e6 -0.2] \
+            [row 4.5 1 1.1e6 -0.2] [dict create tc1 4 tcc 1 f3db_hz 1.1e6]] {
+        catch {mongmrc::miller_step [lreplace $table 20 20 $bad]} message
+        lappend results $message
+    }
+    join $results \n
+} -result {trim row with a corner of abc
+trim row at tc1 4 tcc 1 with a corner of NaN
+gain at 700 kHz of -0.2x is not a number
+trim row at tc1 4 tcc 8 is no code pair
+trim row at tc1 4.5 tcc 1 is no code pair
+trim row without peaking_db}
+
+test step-empty {an empty table fails} -body {
+    mongmrc::miller_step {}
+} -returnCodes error -result {trim table has no row at Miller code 0}
+
 # TONES
 
 proc sampled {step stop components} {
@@ -333,6 +414,81 @@ test falls-ramp {a falling ramp crosses half at its middle} -body {
 test falls-never {a rising ramp never falls} -body {
     mongmrc::falls {0 1e-6 2e-6} {0 1 1.8} 0 0.9
 } -returnCodes error -match glob -result {waveform never falls*}
+
+# Exponential approach to final from final + offset, starting at start.
+proc approach_wave {tau start offset {final 0.9} {step 5e-9} {stop 30e-6}} {
+    set times {}
+    set values {}
+    set count [expr {int(round($stop / $step))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $step}]
+        lappend times $t
+        lappend values [expr {$t < $start ? $final + $offset : $final + $offset * exp(-($t - $start) / $tau)}]
+    }
+    return [list $times $values]
+}
+
+test tau-falling {0.24 V above final, tau 1.15 us} -body {
+    lassign [approach_wave 1.15e-6 2e-6 0.24] times values
+    near [mongmrc::time_constant $times $values 0.9 2.2e-6 3e-3] 1.15e-6 0.023e-6
+} -result 1
+
+test tau-rising {0.3 V below final, tau 0.5 us} -body {
+    lassign [approach_wave 0.5e-6 2e-6 -0.3] times values
+    near [mongmrc::time_constant $times $values 0.9 2.2e-6 3e-3] 0.5e-6 0.01e-6
+} -result 1
+
+test tau-release {after release the fit starts 0.2 us later and ends at 3 mV} -body {
+    lassign [approach_wave 1.15e-6 2e-6 0.24] times values
+    set fit [mongmrc::release_tau $times $values 0.9 2e-6]
+    list [near [dict get $fit tau_s] 1.15e-6 0.023e-6] [near [dict get $fit from_s] 2.2e-6 1e-12] \
+        [near [dict get $fit to_s] [expr {2e-6 + 1.15e-6 * log(0.24 / 3e-3)}] 10e-9]
+} -result {1 1 1}
+
+test tau-fast {settled within 3 mV by 0.2 us after release, fitted from release} -body {
+    lassign [approach_wave 30e-9 2e-6 -0.05] times values
+    set fit [mongmrc::release_tau $times $values 0.9 2e-6]
+    list [near [dict get $fit tau_s] 30e-9 0.6e-9] [near [dict get $fit from_s] 2e-6 1e-12]
+} -result {1 1}
+
+test tau-none {never 3 mV from final after release gives 0 and no samples} -body {
+    lassign [approach_wave 1e-6 2e-6 2e-3] times values
+    set fit [mongmrc::release_tau $times $values 0.9 2e-6]
+    list [dict get $fit tau_s] [dict get $fit points]
+} -result {0.0 0}
+
+test tau-few {four samples are too few to fit} -body {
+    mongmrc::time_constant {0 1e-6 2e-6 3e-6 4e-6} {0.5 0.3 0.2 0.15 0.101} 0.1 0 3e-3
+} -returnCodes error -match glob -result {only 4 samples lie more than 3e-3 from 0.1*}
+
+test tau-garbled {a sample that is not a number fails} -body {
+    lassign [approach_wave 1e-6 2e-6 0.2] times values
+    lset values 500 abc
+    mongmrc::time_constant $times $values 0.9 2.2e-6 3e-3
+} -returnCodes error -result {waveform sample abc is not a number}
+
+test tau-nan {a NaN sample fails} -body {
+    lassign [approach_wave 1e-6 2e-6 0.2] times values
+    lset values 500 NaN
+    mongmrc::release_tau $times $values 0.9 2e-6
+} -returnCodes error -result {waveform sample NaN is not a number}
+
+test tau-growing {a distance that grows fails} -body {
+    lassign [approach_wave -2e-6 2e-6 0.01 0.9 5e-9 4e-6] times values
+    mongmrc::time_constant $times $values 0.9 2.2e-6 3e-3
+} -returnCodes error -match glob -result {the distance from final does not shrink*}
+
+test tau-lists {time and value lists of different lengths fail} -body {
+    mongmrc::time_constant {0 1 2 3 4 5} {1 0.5 0.25 0.12 0.06} 0 0 1e-3
+} -returnCodes error -result {a waveform needs matching time and value lists}
+
+test value-ramp {a ramp read between samples} -body {
+    list [mongmrc::value_at {0 1e-6 2e-6} {0.0 1.0 3.0} 1.5e-6] [mongmrc::value_at {0 1e-6 2e-6} {0.0 1.0 3.0} 0]
+} -result {2.0 0.0}
+
+test value-outside {a time past the end fails} -body {
+    mongmrc::value_at {0 1e-6 2e-6} {0.0 1.0 3.0} 3e-6
+} -returnCodes error -result {time 3e-6 lies outside the waveform}
 
 # FILES
 

@@ -11,11 +11,11 @@
 .param cc2_cf=29.66 cc2_u1=25.77 cc2_u2=26.68 cc2_u3=27.63 cc2_u4=28.62 cc2_u5=29.64 cc2_u6=27.43 cc2_u7=28.41
 + cc2_w1=28.5 cc2_w2=30.6 cc2_w3=32.8 cc2_w4=35.1 cc2_w5=37.7 cc2_w6=40.4 cc2_w7=43.3 cc2_nf1=4
 + cc2_nf2=4 cc2_nf3=4 cc2_nf4=5 cc2_nf5=5 cc2_nf6=5 cc2_nf7=6
-* C1 bank, section 1: 16.0 pF fixed and a 1.35 pF unit
-.param c11_cf=28.12 c11_cu=18.23 c11_w0=4.4 c11_w1=8.8 c11_w2=17.6 c11_w3=35.2 c11_nf0=1 c11_nf1=1
+* C1 bank, section 1: 15.6 pF fixed and a 1.50 pF unit
+.param c11_cf=27.76 c11_cu=19.19 c11_w0=4.4 c11_w1=8.8 c11_w2=17.6 c11_w3=35.2 c11_nf0=1 c11_nf1=1
 + c11_nf2=4 c11_nf3=8
 * C1 bank, section 2: 0.409 times section 1
-.param c12_cf=17.92 c12_cu=11.6 c12_w0=1.8 c12_w1=3.6 c12_w2=7.2 c12_w3=14.4 c12_nf0=1 c12_nf1=1
+.param c12_cf=17.69 c12_cu=12.21 c12_w0=1.8 c12_w1=3.6 c12_w2=7.2 c12_w3=14.4 c12_nf0=1 c12_nf1=1
 + c12_nf2=1 c12_nf3=4
 
 * The stage-2 drains (drainp, drainn), the join of R2 and the next stage

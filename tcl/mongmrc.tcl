@@ -143,7 +143,9 @@ proc mongmrc::gain_at {freqs gains f} {
 }
 
 # Corner, peaking, stopband and shape of a low-pass response. The corner is the
-# last fall through the low-frequency gain minus 3.01 dB.
+# last fall through the low-frequency gain minus 3.01 dB. The shape is read
+# twice: at 700 kHz, where the trim judges it, and at 0.7 times the corner,
+# which does not move with the corner.
 proc mongmrc::response {freqs gains} {
     set count [llength $freqs]
     if {$count < 3 || $count != [llength $gains]} {
@@ -176,7 +178,8 @@ proc mongmrc::response {freqs gains} {
         f3db_hz $corner \
         peaking_db [expr {$peak - $g0}] \
         atten_4mhz_db [expr {$g0 - [gain_at $freqs $gains 4.0e6]}] \
-        gain_700k_db [expr {[gain_at $freqs $gains 7.0e5] - $g0}]]
+        gain_700k_db [expr {[gain_at $freqs $gains 7.0e5] - $g0}] \
+        gain_knee_db [expr {[gain_at $freqs $gains [expr {0.7 * $corner}]] - $g0}]]
 }
 
 # TRIM SEARCH
@@ -256,13 +259,24 @@ proc mongmrc::reach {table} {
 }
 
 # Largest corner ratio between adjacent Miller codes, in percent. Each Miller
-# code stands at its best-shaped C1 code, the one with the smallest shape
-# error (the lower code on a tie). Every code pair must be in the table once.
+# code stands at its best-shaped C1 code, the one whose gain at 0.7 times its
+# own corner lies nearest the Butterworth -0.24 dB (the lower code on a tie).
+# The fixed 700 kHz point of the trim would judge a code whose corner lies
+# far from 1 MHz by the corner's place rather than its shape. Every code pair
+# must be in the table once.
 proc mongmrc::miller_step {table} {
     set best {}
     set seen {}
     foreach row $table {
-        set error [shape_error $row]
+        shape_error $row
+        if {![dict exists $row gain_knee_db]} {
+            error "trim row without gain_knee_db"
+        }
+        set knee [dict get $row gain_knee_db]
+        if {![string is double -strict $knee] || $knee != $knee} {
+            error "gain at 0.7 times the corner of $knee is not a number"
+        }
+        set error [expr {abs([gain_error $knee])}]
         set tc1 [dict get $row tc1]
         set tcc [dict get $row tcc]
         set f [dict get $row f3db_hz]
@@ -390,7 +404,7 @@ proc mongmrc::trim {} {
     set table [sweep_codes trim $pairs]
     set channel [open [file join [setting DIR] trim_table.txt] w]
     foreach row $table {
-        puts $channel [dict values $row]
+        puts $channel [lmap key {tc1 tcc g0_db f3db_hz peaking_db atten_4mhz_db gain_700k_db} {dict get $row $key}]
     }
     close $channel
     set nominal_row [find_pair $table [dict get $nominal tc1] [dict get $nominal tcc]]

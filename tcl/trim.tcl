@@ -2,11 +2,11 @@ package require Tcl 8.6
 source [file join [file dirname [info script]] mongmrc.tcl]
 
 namespace eval mongmrc::tester {
-    variable miller_base_pf 28.8    ;# section 1 at code 0, section 2 scales with it
-    variable miller_ratio 1.076     ;# Cc(n) = miller_base_pf * miller_ratio^n
+    variable miller_base_pf 29.3    ;# section 1 at code 0, section 2 scales with it
+    variable miller_ratio 1.076     ;# corner steps of 7.4 to 7.8% in the trim benches
     variable corner_per_wu 0.98     ;# a 5% rise of wu moves the corner 4.9%
-    variable c1_per_miller 2        ;# well-shaped C1 code per Miller step
-    variable gain_per_c1_db 0.27    ;# gain at 700 kHz per C1 step
+    variable c1_per_miller 1        ;# well-shaped C1 code per Miller step
+    variable gain_per_c1_db 0.3     ;# gain at 700 kHz per C1 step
 }
 
 proc mongmrc::tester::miller_pf {tcc} {
@@ -90,7 +90,7 @@ proc mongmrc::tester::trim {measure} {
         set second [reading readings $measure $tc1_second $tcc]
         set second_error [mongmrc::gain_error [dict get $second gain_700k_db]]
 
-        # The gain per C1 step runs from 0.16 to 0.26 dB over the corners, so
+        # The gain per C1 step runs from 0.22 to 0.42 dB over the corners, so
         # the first step can overshoot. The slope between the two readings
         # gives a better step, unless the gain does not rise with C1 as it
         # should, as when the corner sits near 700 kHz.

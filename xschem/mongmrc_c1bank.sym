@@ -3,7 +3,7 @@ v {xschem version=3.4.5 file_version=1.2
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1 cf=28.12 cu=18.23 w0=4.4 w1=8.8 w2=17.6 w3=35.2 nf0=1 nf1=1 nf2=4 nf3=8"
+template="name=x1 cf=27.76 cu=19.19 w0=4.4 w1=8.8 w2=17.6 w3=35.2 nf0=1 nf1=1 nf2=4 nf3=8"
 }
 V {}
 S {}

@@ -51,8 +51,10 @@ test response-scaled {corner at 2 MHz and 1 dB of gain read relative to the low-
     set freqs [log_grid 1e3 1e7 40]
     set r [mongmrc::response $freqs [butterworth $freqs 2e6 4 1.0]]
     list [near [dict get $r f3db_hz] 2e6 4e3] [near [dict get $r g0_db] 1.0 1e-6] \
-        [near [dict get $r atten_4mhz_db] [expr {10.0 * log10(1.0 + pow(2.0, 8))}] 0.05]
-} -result {1 1 1}
+        [near [dict get $r atten_4mhz_db] [expr {10.0 * log10(1.0 + pow(2.0, 8))}] 0.05] \
+        [near [dict get $r gain_700k_db] [expr {-10.0 * log10(1.0 + pow(0.35, 8))}] 0.01] \
+        [near [dict get $r gain_knee_db] [expr {-10.0 * log10(1.0 + pow(0.7, 8))}] 0.01]
+} -result {1 1 1 1 1}
 
 test response-peaking {second-order peak of Q 1.307} -body {
     set q 1.307
@@ -197,15 +199,17 @@ test reach-garbled {a corner that is not a number fails} -body {
 
 # Every code pair, the Miller codes at the given corners. The best-shaped C1
 # code at Miller code k is 2k, and each C1 code away from it moves the corner
-# by 3%, so a wrong pick reads a different step.
+# by 3%, so a wrong pick reads a different step. The gain at 700 kHz points
+# two codes higher, as it does on a part whose corner lies below 1 MHz.
 proc step_table {corners} {
     set ideal [expr {-10.0 * log10(1.0 + pow(0.7, 8))}]
     set rows {}
     for {set tcc 0} {$tcc < 8} {incr tcc} {
         for {set tc1 0} {$tc1 < 16} {incr tc1} {
             set away [expr {$tc1 - 2 * $tcc}]
-            lappend rows [row $tc1 $tcc [expr {[lindex $corners $tcc] * (1.0 + 0.03 * $away)}] \
-                [expr {$ideal + 0.1 * $away}]]
+            set row [row $tc1 $tcc [expr {[lindex $corners $tcc] * (1.0 + 0.03 * $away)}] \
+                [expr {$ideal + 0.1 * ($away - 2)}]]
+            lappend rows [dict replace $row gain_knee_db [expr {$ideal + 0.1 * $away}]]
         }
     }
     return $rows
@@ -232,7 +236,11 @@ test step-order {rows in any order give the same step} -body {
 test step-tie {of two codes equally near the shape, the lower one counts, in both orders} -body {
     set table [step_table {1.40e6 1.30e6 1.21e6 1.13e6 1.06e6 1.00e6 0.95e6 0.85e6}]
     set gain [expr {-10.0 * log10(1.0 + pow(0.7, 8)) + 0.1}]
-    set table [lreplace $table 53 55 [row 5 3 1.12e6 $gain] [row 6 3 1.13e6 $gain] [row 7 3 1.14e6 [expr {$gain + 0.1}]]]
+    set rows {}
+    foreach {tc1 f knee} [list 5 1.12e6 $gain 6 1.13e6 $gain 7 1.14e6 [expr {$gain + 0.1}]] {
+        lappend rows [dict replace [row $tc1 3 $f -0.24] gain_knee_db $knee]
+    }
+    set table [lreplace $table 53 55 {*}$rows]
     list [lrange [lindex [dict get [mongmrc::miller_step $table] codes] 3] 0 1] \
         [lrange [lindex [dict get [mongmrc::miller_step [lreverse $table]] codes] 3] 0 1]
 } -result {{3 5} {3 5}}
@@ -257,8 +265,11 @@ test step-twice {a pair listed twice fails} -body {
 test step-garbled {garbled rows fail} -body {
     set table [step_table {1.3e6 1.2e6 1.1e6 1.0e6 0.95e6 0.9e6 0.85e6 0.8e6}]
     set results {}
-    foreach bad [list [row 4 1 abc -0.2] [row 4 1 NaN -0.2] [row 4 1 1.1e6 -0.2x] [row 4 8 1.1e6 -0.2] \
-            [row 4.5 1 1.1e6 -0.2] [dict create tc1 4 tcc 1 f3db_hz 1.1e6]] {
+    set knee {gain_knee_db -0.2}
+    foreach bad [list [dict merge [row 4 1 abc -0.2] $knee] [dict merge [row 4 1 NaN -0.2] $knee] \
+            [dict merge [row 4 1 1.1e6 -0.2x] $knee] [dict merge [row 4 8 1.1e6 -0.2] $knee] \
+            [dict merge [row 4.5 1 1.1e6 -0.2] $knee] [dict create tc1 4 tcc 1 f3db_hz 1.1e6] \
+            [row 4 1 1.1e6 -0.2] [dict merge [row 4 1 1.1e6 -0.2] {gain_knee_db -0.2x}]] {
         catch {mongmrc::miller_step [lreplace $table 20 20 $bad]} message
         lappend results $message
     }
@@ -268,7 +279,9 @@ trim row at tc1 4 tcc 1 with a corner of NaN
 gain at 700 kHz of -0.2x is not a number
 trim row at tc1 4 tcc 8 is no code pair
 trim row at tc1 4.5 tcc 1 is no code pair
-trim row without peaking_db}
+trim row without peaking_db
+trim row without gain_knee_db
+gain at 0.7 times the corner of -0.2x is not a number}
 
 test step-empty {an empty table fails} -body {
     mongmrc::miller_step {}

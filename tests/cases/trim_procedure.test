@@ -32,14 +32,14 @@ proc trim_table {name} {
 # A part in closed form. The corner goes as 1/Cc(tcc) to the power 0.98
 # times speed, with Cc rising 1.072 times a Miller step, the gain at 700 kHz
 # rises by per_step for each C1 code above the well-shaped one (best at tcc
-# 3, two codes more for each Miller step), and a drooping shape pulls the
+# 3, one code more for each Miller step), and a drooping shape pulls the
 # corner down by bias per dB.
-proc closed_form {speed best {per_step 0.27} {bias 0.0}} {
+proc closed_form {speed best {per_step 0.3} {bias 0.0}} {
     set ideal [expr {-10.0 * log10(1.0 + pow(0.7, 8))}]
     set rows {}
     for {set tcc 0} {$tcc < 8} {incr tcc} {
         for {set tc1 0} {$tc1 < 16} {incr tc1} {
-            set error [expr {$per_step * ($tc1 - $best - 2 * ($tcc - 3))}]
+            set error [expr {$per_step * ($tc1 - $best - ($tcc - 3))}]
             set corner [expr {1e6 * $speed * pow(1.072, 0.98 * (3 - $tcc))}]
             if {$error < 0} {
                 set corner [expr {$corner * (1.0 + $bias * $error)}]
@@ -73,17 +73,17 @@ test trimproc-nominal {a part already at 1 MHz keeps its nominal codes} -body {
 test trimproc-fast {a part 20% fast takes three more Miller codes} -body {
     load_table part [closed_form 1.2 7]
     codes [trim_table part]
-} -result {13 6 3 3}
+} -result {10 6 3 3}
 
 test trimproc-slow {a part 20% slow takes three fewer Miller codes} -body {
     load_table part [closed_form 0.8 7]
     codes [trim_table part]
-} -result {1 0 2 2}
+} -result {4 0 2 2}
 
 test trimproc-fast-small {a part 10% fast takes one more Miller code} -body {
     load_table part [closed_form 1.1 7]
     codes [trim_table part]
-} -result {9 4 3 3}
+} -result {8 4 3 3}
 
 test trimproc-shape {a part drooping at nominal codes takes a higher C1 code} -body {
     load_table part [closed_form 1.0 9]
@@ -101,7 +101,7 @@ test trimproc-slope {a steeper gain per C1 step is found from two readings} -bod
 } -result {9 3 4 4}
 
 test trimproc-neighbour {the neighbour step undoes a corner read through a droop} -body {
-    load_table part [closed_form 1.03 12 0.27 0.05]
+    load_table part [closed_form 1.03 12 0.3 0.05]
     set result [trim_table part]
     list {*}[codes $result] [format %.4f [expr {[dict get $result f3db_hz] / 1e6}]]
 } -result {12 3 4 4 1.0300}
@@ -109,7 +109,7 @@ test trimproc-neighbour {the neighbour step undoes a corner read through a droop
 test trimproc-reached {the result carries the corner and gain of its codes} -body {
     load_table part [closed_form 1.2 7]
     set result [trim_table part]
-    set row [lookup part 13 6]
+    set row [lookup part 10 6]
     list [expr {[dict get $result f3db_hz] == [dict get $row f3db_hz]}] \
         [expr {[dict get $result gain_700k_db] == [dict get $row gain_700k_db]}]
 } -result {1 1}
@@ -274,7 +274,7 @@ test trimpart-fast {a part 20% fast: one deck for each measurement, the codes ke
     lassign [run_part 1.2] result log
     list [dict get $result tc1] [dict get $result tcc] [dict get $result measurements] $decks \
         [llength $log] [lindex $log 0] [lindex $log end]
-} -result {13 5 3 {tester_1 tester_2 tester_3} 4 {measured tc1 7 tcc 3: 1.2000 MHz, -0.243 dB at 700 kHz} {kept tc1 13 tcc 5 after 3 measurements}}
+} -result {10 6 3 {tester_1 tester_2 tester_3} 4 {measured tc1 7 tcc 3: 1.2000 MHz, -0.243 dB at 700 kHz} {kept tc1 10 tcc 6 after 3 measurements}}
 
 test trimpart-fails {a failed measurement fails the bench} -body {
     load_table part {}

@@ -81,25 +81,25 @@ doc/mongmrc_ota_layout.png: build/layout/mongmrc_ota.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # RUNS OUTSIDE CI
-# Ten more corners, every corner bench, one corner at a time per bench since
-# a bench's runs share a folder. The records keep failures too.
+# Ten more corners, every corner bench, one run folder a bench and corner.
+# The records keep failures too.
 EXTRA := extra/mongmrc_extra.toml
 CROSSING_BENCHES := trim noise hd3 swing wake loop cmstep
 CROSSING_CORNERS := ff_hot_1v62 ss_cold_1v98 ss_cold_rc_low ff_hot_rc_high ss_hot_rc_typical ff_cold_rc_typical \
     tt_cold_rc_high tt_cold_rc_low tt_hot_rc_high tt_hot_rc_low
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench)@%.txt))
 
-crossings: netlists
+crossings: netlists layout
 	rm -rf build/crossings && mkdir -p build/crossings
-	$(MAKE) -j6 $(CROSSING_BENCHES:%=build/crossings/%.txt)
+	$(MAKE) -j8 $(CROSSING_RUNS)
 	{ echo "# Crossing corners"; echo; \
 	  echo "Written by \`make crossings\`: every corner bench at the ten crossings that CI leaves out, with mongmrc_ota simulated from its extracted layout and the other cells from their schematics. Each line is one bench at one crossing, as signoff sim printed it. A failed run is recorded as it failed."; \
-	  echo; echo '```'; cat $(CROSSING_BENCHES:%=build/crossings/%.txt); echo '```'; } > doc/crossings.md
+	  echo; echo '```'; cat $(CROSSING_RUNS); echo '```'; } > doc/crossings.md
 
 build/crossings/%.txt:
-	for corner in $(CROSSING_CORNERS); do \
-	    signoff sim $(EXTRA) $* --corner $$corner 2>&1 | grep -E "^($*|row) " >> $@ \
-	        || echo "$* $$corner: no result" >> $@; \
-	done
+	bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); \
+	signoff sim $(EXTRA) $$bench --corner $$corner --out build/crossings/$* 2>&1 | grep -E "^($$bench|row) " > $@ \
+	    || echo "$$bench $$corner: no result" > $@
 
 # The model's code table: the model bench at the five corners and the ten
 # crossings, then every code pair through the model at each, with three
@@ -108,7 +108,7 @@ MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot $(CROSSING_CORNERS)
 .PHONY: model-table
 model-table: netlists layout
 	rm -rf build/model_table && mkdir -p build/model_table
-	$(MAKE) -j6 $(MODEL_CORNERS:%=build/model_table/%.txt)
+	$(MAKE) -j8 $(MODEL_CORNERS:%=build/model_table/%.txt)
 	tclsh tcl/model_table.tcl -runs build/model_table -out doc/model_code_table.md -cases tests/cases/trim_tables -jobs 6
 
 build/model_table/%.txt:
@@ -126,7 +126,7 @@ MAP_POINTS := $(foreach condition,$(MAP_CONDITIONS),$(foreach temp,$(MAP_TEMPS),
 trim-map: netlists layout
 	command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
 	rm -rf build/trim_map && mkdir -p build/trim_map
-	$(MAKE) -j6 $(MAP_POINTS:%=build/trim_map/%.txt)
+	$(MAKE) -j8 $(MAP_POINTS:%=build/trim_map/%.txt)
 	tclsh tcl/trim_map.tcl -config $(MAP) -points "$(MAP_POINTS)" -runs build/trim_map \
 	    -out doc/trim_map.md -plot doc/plots/trim_map.png -work build/trim_map/plot
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. We keep its findings here as DR1 to DR9, each with the failing case, the fix that the design carries, the test that shows it and that test's current result. Cases raised later are listed after them. Every result names its run. "Whole run" means the signoff run of ``make test`` that the README's results table comes from, at all five corners, with mongmrc_ota simulated from its extracted layout (capacitance only) and the banks and bias from their schematics. Results of DR1 to DR9 and S1 that name no run are from the first release on schematic netlists.
+The plan was reviewed before any circuit was designed. We keep its findings here as DR1 to DR9, each with the failing case, the fix that the design carries, the test that shows it and that test's current result. Cases raised later are listed after them. Every result names its run. In the sections up to the second review, "whole run" means the signoff run of ``make test`` in the clean-clone CI run of the third release, at all five corners, with mongmrc_ota simulated from its extracted layout (capacitance only) and the banks and bias from their schematics. Results of DR1 to DR9 and S1 that name no run are from the first release on schematic netlists. The third review's results come from the fourth release's runs, named in each row.
 
 Findings DR1 to DR9
 -------------------
@@ -87,7 +87,7 @@ Later cases
      - Stage 1 slews on in-band signals. Each op-amp input carries vx = vout*w/wu, and at 700 kHz and 0.8 Vppd biquad 2's pair must steer far more Miller current than its tail gives. Small-signal AC, the 200 kHz function tones and the 100 kHz HD3 test never see it.
      - More stage-1 current at the same gm1, within the power budget, and the largest linear input stated against frequency.
      - swing: a 0.8 Vppd and a 0.08 Vppd tone at 700 kHz, trimmed, every corner. The project's own row swing_700k holds the compression to 1 dB. make linearity sweeps the frequency and the amplitude at tt.
-     - Open. swing_700k reads 1.33 (ss_hot) to 2.79 dB (ff_cold), down from 5.9 dB at tt with the first op-amp. Stage 1 now runs 151 uA at gm/Id 9.5. Three attempts are recorded in the pending list. From make linearity at tt, 0.8 Vppd stays within 1 dB up to about 560 kHz, and at 700 kHz about 0.62 Vppd does. The README states this beside the ports.
+     - Out of reach. In the third release swing_700k read 1.15 (ss_hot) to 2.63 dB (ff_cold) with stage 1 at 151 uA and gm/Id 9.5. The fourth release re-sized stage 1 for headroom (R3-3), 80 uA at gm/Id 17, and the fourth-release signoff run reads 4.23 (ss_hot) to 7.65 dB (ff_cold). The row carries its three recorded attempts as out_of_reach and stays in the pending list. make linearity at tt records the largest linear input against frequency, and the README states it beside the ports.
 
 Second review and second-release repairs
 ----------------------------------------
@@ -146,3 +146,43 @@ Second review and second-release repairs
      - Layout by layout/mongmrc_ota.tcl with the plan's matching, capacitance extracted.
      - signoff/mongmrc_ota.toml: DRC (Magic and KLayout), LVS, pex, the ota bench at codes 0, 3 and 7, and a planted missing via on one input-pair unit.
      - Met. That configuration passes in the whole run: ota_margin 76.5 (ff_hot) to 87.0 deg, the planted fault is caught by LVS, area 18,876 um2.
+
+Third review and fourth-release repairs
+---------------------------------------
+
+The third release was reviewed with the op-amp extracted, at the five corners, at crossings and at points between the corners. "Fourth-release run" below means ``signoff run signoff/mongmrc.toml`` at the five corners with mongmrc_ota extracted and the other cells from their schematics, and "make crossings" the ten crossings of extra/mongmrc_extra.toml on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 22 20 28
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test
+     - Current result
+   * - R3-1
+     - Between the corners the trimmed corner missed 5%: the binary Miller word stepped 14% at its first code, and after the shape trim the corner follows wu alone, so a part whose corner fell mid-step trimmed to +-7%. Over temperature a part trimmed once drifted +-11% with a constant reference.
+     - Seven Miller units on thermometer lines from one static decoder, each step 1.072 times the last (span 1.63 from code 0 to 7). A PTAT bench reference, 10 uA at 27 C. A C1 bank widened so that code 0 keeps the shape at the highest wu with R and C high and code 15 at the lowest wu with R and C low. The largest step between adjacent Miller codes, each at its best-shaped C1 code judged at 0.7 times its own corner, held at 8.5% by a project row.
+     - trim at the five corners (step_max_pct, trim_step row, reach rows) and at the ten crossings of make crossings. make trim-map over -20 to 85 C at four conditions. tests/cases/measure.test proves the step on known tables, one whose 700 kHz gain points at the wrong C1 code.
+     - Met. Fourth-release run: step_max_pct 7.42 (tt) to 7.83% (ss_cold), reach 0.950 MHz or lower and 1.046 MHz or higher, trimmed corner 0.966 to 1.026 MHz. make crossings: step 7.41 to 7.79%, every reach row met, trimmed corner 0.974 to 1.024 MHz. TRIMMAP
+   * - R3-2
+     - At the crossing ff_hot_rc_high wake-up took 5.62 us. During the clamp the shorted outputs drifted towards vdd, and after release the common-mode loop settled with a time constant near 1.15 us.
+     - The clamp replica is gone and the common-mode loop stays closed during the clamp, which shorts outp to outn and mp to mn only, so the clamp interval does the settling. The CMFB sense side takes a quarter of its tail, so the loads can pull the outputs back at four times their working current.
+     - wake at the five corners and in make crossings, each with the input common mode 0.1 V high and 0.1 V low, printing the common mode at release against final and the time constant after release.
+     - Met. Fourth-release run: 1.23 (ss_cold) to 1.58 us (ss_hot), common mode at release 2 to 38.6 mV from final (ff_hot), time constant 0.29 to 0.47 us. make crossings: 0.98 to 2.33 us (ff_hot_rc_high, 26.7 mV at release). The common mode at release exceeds 30 mV at ff_cold and ff_hot, which the second option of the fix allows, since the loop was closed throughout the clamp.
+   * - R3-3
+     - With the PTAT reference 1.3 times higher at ss_hot and the input common mode 0.1 V low, the op-amp tails went into triode (section 2: 6 mV of Vds against 101 mV of Vdsat).
+     - Input pair lvt 66/2 at gm/Id 17 on an 80 uA tail, mirrored from a 40/1 ib1 diode at half the current density, so the tail's Vdsat falls to 82 mV. CMFB rescaled around it (doc/failures.md).
+     - loop at every corner and crossing: smallest Vds - Vdsat of every op-amp tail, sink, load, CMFB tail and bias mirror with the reference 1.3 times and the inputs at vcm - 0.1 V (headroom row, 80 mV), and the inner common-mode loop gain. tests/cases/headroom.test proves the device search and the margin on a known netlist.
+     - Met. Fourth-release run: headroom_mv 93.3 (ss_hot) to 291 mV, cm_inner 8.8 (ff_hot) to 25.4 (ss_hot). make crossings: 93.7 mV at worst (ss_hot_rc_typical). The cost is the 700 kHz compression (S1).
+   * - R3-4
+     - A clean clone took 39.8 minutes on 8 cores, because every trimmed bench swept all 128 code pairs.
+     - func, noise, hd3, swing and cmstep run the trim procedure of tcl/trim.tcl, at most five AC runs, as the product is trimmed. The trim bench keeps the full sweep.
+     - The clean-clone CI run, timed.
+     - CITIME
+   * - R3-5
+     - Interleaving the resistors of both sections would couple the unfiltered input into section 2.
+     - Each section's resistors interleaved by side only, the sections apart with a grounded strip, the inputs routed away from the outputs.
+     - atten_4mhz_db and reject_db on the extracted macro.
+     - Not yet drawn. The resistors are drawn with the other leaf blocks in the fifth release. On the schematics, fourth-release run: reject_db 45.2 dB (ff_hot) and atten_4mhz_db 45.8 dB (ff_hot) at worst, against 40 dB.

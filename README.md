@@ -81,7 +81,7 @@ The op-amp with its CMFB is drawn by layout/mongmrc_ota.tcl with Magic's own dev
 | ibias | input | reference current, 10 uA at 27 C and proportional to absolute temperature, sunk into the macro |
 | pd | input | power-down, active high |
 | tc1[3:0] | input | shape trim, binary, more C1 as the code rises, nominal 7 |
-| tcc[2:0] | input | corner trim, binary, more Miller capacitance as the code rises, nominal 3 |
+| tcc[2:0] | input | corner trim, thermometer-decoded inside the macro, Miller capacitance 1.072 times larger at each code, nominal 3 |
 
 The largest input that stays linear falls with frequency, because each op-amp input carries vx = vout*w/wu and stage 1 must steer the Miller current. From `make linearity` (tt, trimmed, op-amp extracted), a 0.8 Vppd tone stays within 1 dB of the small-signal gain up to about 560 kHz, and at 700 kHz the input for 1 dB of compression is about 0.62 Vppd.
 
@@ -98,11 +98,12 @@ The specification's HD3 row holds at 100 kHz. The 700 kHz row (swing_700k, at mo
 |---|---|---|
 | mongmrc_ota | xschem/mongmrc_ota.sch, layout/mongmrc_ota.tcl | two-stage Miller op-amp with nulling resistors, clamp switches and power-down switches, drawn with its CMFB |
 | mongmrc_cmfb | xschem/mongmrc_cmfb.sch | resistive common-mode sense and degenerated error amplifier on the stage-1 loads |
-| mongmrc_c1bank1, mongmrc_c1bank2 | xschem | fixed plus 4-bit MIM bank with transmission gates, floating between the op-amp inputs |
-| mongmrc_ccbank1, mongmrc_ccbank2 | xschem | fixed plus 3-bit Miller bank, switched on the stage-1 side |
-| mongmrc_bias | xschem/mongmrc_bias.sch | reference mirror, per-section currents, power-down switches, clamp one-shot and replica |
+| mongmrc_c1bank | xschem/mongmrc_c1bank.sch | fixed part plus four binary MIM units behind transmission gates, floating between the op-amp inputs, with device sides and switch widths as parameters |
+| mongmrc_ccbank | xschem/mongmrc_ccbank.sch | fixed part plus seven MIM units on thermometer lines, switched on the stage-1 side, with each unit's side and switch as parameters |
+| mongmrc_decoder | xschem/mongmrc_decoder.sch | static CMOS decoder from tcc[2:0] to the seven thermometer lines, one for the macro |
+| mongmrc_bias | xschem/mongmrc_bias.sch | reference mirror, per-section currents, power-down switches, clamp one-shot |
 | mongmrc_biquad1, mongmrc_biquad2 | spice/mongmrc_biquad.spice | one section each: op-amp, R1, R2, both banks, estimated wire loads, with the stage-2 drains, the join of R2 and the next stage, and the sense inputs as ports of their own |
-| mongmrc_core | spice/mongmrc.spice | bias, both sections and the wire loads between them, with each section's drains, join and sense apart for the loop bench |
+| mongmrc_core | spice/mongmrc.spice | bias, decoder, both sections and the wire loads between them, with each section's drains, join and sense apart for the loop bench |
 | mongmrc | spice/mongmrc.spice | the macro: mongmrc_core with drain, join and sense of each section on one net |
 | mongmrc (model) | model/mongmrc.sv | real-number SystemVerilog model of both sections, run in Icarus, with its testbench model/mongmrc_tb.sv |
 

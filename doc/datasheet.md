@@ -8,7 +8,7 @@ mongmrc is a hard-macro channel filter for the zero-IF receiver of a short-range
  inp/inn --> biquad 1, Q = 1.307 ---- midp/midn ---> biquad 2, Q = 0.541 --> outp/outn
              ota + cmfb, c1 bank, cc bank            ota + cmfb, c1 bank, cc bank
                   ^                                       ^
- ibias, pd --> bias: mirrors, power-down switches, clamp one-shot and replica
+ ibias, pd --> bias: mirrors, power-down switches, clamp one-shot
  vcm --------> both CMFB loops (gates only)
 ```
 
@@ -20,10 +20,10 @@ mongmrc is a hard-macro channel filter for the zero-IF receiver of a short-range
 | inp, inn | input | differential input at vcm +-0.1 V, source at most 50 ohm per side |
 | outp, outn | output | differential output at vcm |
 | vcm | input | common-mode reference at vdd/2, drives gates only |
-| ibias | input | 10 uA reference current, constant over temperature, sunk into the macro |
+| ibias | input | reference current, 10 uA at 27 C and proportional to absolute temperature, sunk into the macro |
 | pd | input | power-down, active high |
 | tc1[3:0] | input | shape trim, binary, more C1 as the code rises, nominal 7 |
-| tcc[2:0] | input | corner trim, binary, more Miller capacitance as the code rises, nominal 3 |
+| tcc[2:0] | input | corner trim, thermometer-decoded inside the macro, Miller capacitance 1.072 times larger at each code, nominal 3 |
 
 ## Operating conditions
 

@@ -123,3 +123,12 @@ With the replica devices taken out of a schematic copy, wake-up was 3.114 us at 
 
 ## Common-mode slew of the symmetric CMFB
 At balance a symmetric CMFB pair gives each side half its tail, so the loads can reach twice their working current and no more, and the outputs slew back after release at the pair current over Cc. The sense side of the pair now takes a quarter of the tail (M2 and its tail three times M1's), so the loads reach four times their working current. The cmo diode became 40/1 with 56.8 um, which halves the impedance of the node that drives the load gates and moves its pole up, so R5 could drop from 96 to 24 um. Wake-up at the crossing fell from 4.6 to 2.8 us, with 70.2 deg of common-mode margin at ff_hot (schematic runs at the re-sized op-amp, nominal banks).
+
+## Miller step read from the 700 kHz gain
+The first trim runs of the equal-ratio Miller bank gave a largest step of 13.6% at ss_hot and 11.0% at the crossing tt_cold_rc_high, between Miller codes 3 and 4. The step took each Miller code at the C1 code whose gain at 700 kHz lay nearest the Butterworth -0.24 dB, and at a code whose corner sits near 0.8 MHz no C1 code gives that gain, so the pick jumped to tc1 13 with 2 dB of peaking. The best-shaped C1 code is now the one whose gain at 0.7 times its own corner lies nearest -0.24 dB. From the same AC data the step then reads 7.4 to 7.8% at the five corners and ten crossings.
+
+## C1 bank short at its top code
+With a 16.0 pF fixed part and a 1.35 pF unit in section 1, the crossing ss_cold_rc_low (lowest wu, R and C low) at Miller code 7 was still 0.38 dB short of the Butterworth knee gain at tc1 15, about 1.3 codes more than the bank holds, while ff_hot_rc_high at Miller code 0 was well shaped at tc1 0 with 0.3 codes to spare. The unit was made 10.7% larger and the fixed part 0.4 unit smaller, in both sections. The shape error at both ends is now within 0.17 dB (trim bench at those crossings, op-amp extracted).
+
+## 700 kHz compression after the headroom re-sizing
+The headroom row took the stage-1 tail from 151 to 80 uA and the pair to gm/Id 17. Section 2's input pair must still steer the Miller current of a 0.8 Vppd tone at 700 kHz, so the tone now slews stage 1 harder: the compression went from 1.15 to 2.63 dB (third release) to 4.23 dB at ss_hot and 7.65 dB at ff_cold (signoff run of the five corners, PTAT reference, op-amp extracted). The row was already out of reach within the 2 mW power row with a class-A pair, and the three earlier attempts stand as its record. Headroom and HD3 at 100 kHz, which the specification binds, took precedence.

@@ -165,7 +165,7 @@ The third release was reviewed with the op-amp extracted, at the five corners, a
      - Between the corners the trimmed corner missed 5%: the binary Miller word stepped 14% at its first code, and after the shape trim the corner follows wu alone, so a part whose corner fell mid-step trimmed to +-7%. Over temperature a part trimmed once drifted +-11% with a constant reference.
      - Seven Miller units on thermometer lines from one static decoder, each step 1.072 times the last (span 1.63 from code 0 to 7). A PTAT bench reference, 10 uA at 27 C. A C1 bank widened so that code 0 keeps the shape at the highest wu with R and C high and code 15 at the lowest wu with R and C low. The largest step between adjacent Miller codes, each at its best-shaped C1 code judged at 0.7 times its own corner, held at 8.5% by a project row.
      - trim at the five corners (step_max_pct, trim_step row, reach rows) and at the ten crossings of make crossings. make trim-map over -20 to 85 C at four conditions. tests/cases/measure.test proves the step on known tables, one whose 700 kHz gain points at the wrong C1 code.
-     - Met. Fourth-release run: step_max_pct 7.42 (tt) to 7.83% (ss_cold), reach 0.950 MHz or lower and 1.046 MHz or higher, trimmed corner 0.966 to 1.026 MHz. make crossings: step 7.41 to 7.79%, every reach row met, trimmed corner 0.974 to 1.024 MHz. TRIMMAP
+     - Met. Fourth-release run: step_max_pct 7.42 (tt) to 7.83% (ss_cold), reach 0.950 MHz or lower and 1.046 MHz or higher, trimmed corner 0.966 to 1.026 MHz. make crossings: step 7.41 to 7.79%, every reach row met, trimmed corner 0.974 to 1.024 MHz. make trim-map (op-amp extracted, 36 full sweeps): the trimmed corner stays within 0.965 to 1.034 MHz at every temperature from -20 to 85 C at all four conditions. A part trimmed once at 27 C drifts to 0.939 to 1.020 MHz over the same range, 0.939 MHz at tt and -20 C. In the third release, with a constant reference, a part at nominal codes drifted by +-11% at tt over the same range.
    * - R3-2
      - At the crossing ff_hot_rc_high wake-up took 5.62 us. During the clamp the shorted outputs drifted towards vdd, and after release the common-mode loop settled with a time constant near 1.15 us.
      - The clamp replica is gone and the common-mode loop stays closed during the clamp, which shorts outp to outn and mp to mn only, so the clamp interval does the settling. The CMFB sense side takes a quarter of its tail, so the loads can pull the outputs back at four times their working current.

@@ -29,7 +29,7 @@ if {![string match "| Row |*" $table]} {
 }
 
 set lines [list \
-    "Every figure below comes from one whole signoff run (\`make test\`) at all five corners. mongmrc_ota is simulated from its extracted layout (capacitance only) and the banks and the bias block from their schematics, which the table's status calls the schematic. The model row compares the SystemVerilog model, with its parameters from block runs at the same corner, against transistor runs of the whole filter. Verdict of that run: [dict get $report verdict]." \
+    "Every figure below comes from one whole signoff run (\`make test\`) at all five corners. mongmrc_ota is simulated from its extracted layout (capacitance only) and the banks, the Miller decoder and the bias block from their schematics, which the table's status calls the schematic. The model row compares the SystemVerilog model, with its parameters from block runs at the same corner, against transistor runs of the whole filter. Verdict of that run: [dict get $report verdict]." \
     "" $table]
 
 set begin "<!-- results table: written by tcl/readme_table.tcl from the signoff run's spec/table.md -->"

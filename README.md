@@ -12,7 +12,7 @@ mongmrc is a hard-macro channel filter for the zero-IF receiver of a short-range
  vcm --------> both CMFB loops (gates only)
 ```
 
-The op-amp with its CMFB is drawn in Magic and every filter bench simulates it from its extracted layout. The banks and the bias block are still schematics with estimated wire loads.
+The op-amp with its CMFB is drawn in Magic and every filter bench simulates it from its extracted layout. The banks, the Miller decoder and the bias block are still schematics with estimated wire loads.
 
 ## Results
 
@@ -58,7 +58,7 @@ Each section is an inverting Active-Gm-RC biquad with R1 = R2 = 8 kohm (res_high
 
 The op-amp is a two-stage Miller amplifier. The sizing figures in this paragraph come from block runs of the op-amp at tt on the schematic. Its nfet_01v8_lvt input pair (66/2) runs at gm/Id near 17 with gm1 = 0.65 mS on an 80 uA tail. That inversion level is a compromise: a lower one leaves the tail too little room at ss_hot with the input common mode 0.1 V low, and a higher one costs HD3 in section 2 at ff_cold. The tail (320/1) mirrors a 40/1 ib1 diode at 0.25 uA/sq, so its Vdsat stays near 80 mV at ss_hot. The pfet_01v8_lvt loads (160/1 with 3.3 kohm source degeneration, Gm near 0.32*gm1) take their gates from the CMFB, which senses the outputs through two 200 kohm resistors, so one common-mode loop runs through both stages. The sense inputs are ports of their own (sensep, sensen), which the top level joins to the outputs, so that a bench can break the whole common-mode loop at the op-amp outputs. The CMFB pair is unequal on purpose: its sense side takes a quarter of the 40 uA tail, so the loads can reach four times their working current while the outputs slew back after power-down release. A 5.5 kohm resistor between its split tails sets the common-mode crossing below the pole of the diode node that drives the load gates. Stage 2 is a pfet_01v8_lvt common source (160/1) on nfet_01v8 mirror sinks of 160 uA per side in section 1 and 150 uA in section 2, behind a pfet_01v8 power-down header. A res_high_po nulling resistor sits between each stage-1 output and its Miller bank.
 
-The C1 banks are a fixed part plus four binary MIM units behind transmission gates, and the Miller banks a fixed part plus three binary units switched on the stage-1 side. The Miller bank sets the corner and the C1 bank the shape. By the kit's MIM area model at tt, the Miller units span 1.97 (section 1) and 1.92 (section 2) from code 0 to code 7, with every MIM device at most 30 um a side. In the trim bench of the run under Results (five corners, op-amp extracted), the lowest well-shaped corner is 0.962 MHz at ff_cold and the highest 1.044 MHz at ss_hot, and trim brings every corner within 4.5% (doc/trim_table.md). In the make crossings run (op-amp extracted) the reach falls short of 0.97 or 1.03 MHz, though both still trim within 5% (doc/crossings.md, pending list).
+The Miller bank sets the corner and the C1 bank the shape. Each Miller bank is a fixed MIM part plus seven units, switched on the stage-1 side by the seven thermometer lines of one static decoder (mongmrc_decoder), and every unit is sized so that each code multiplies Cc by the same 1.072. By the kit's MIM area model at tt, section 1 runs from 29.4 pF at code 0 to 47.8 pF at code 7 (a span of 1.63) and section 2 from 74.8 to 121.8 pF. A corner that falls between two codes is therefore at most about 3.7% from one of them. The C1 banks are a fixed part plus four binary units behind transmission gates, 15.6 pF plus 1.50 pF a code in section 1 and 0.409 times that in section 2, so that code 0 keeps the shape at the highest wu with R and C high and code 15 at the lowest wu with R and C low. Both bank types are one parameterised sheet each, and the sections pass their own sizes from spice/mongmrc_biquad.spice. In the fourth-release signoff run (five corners, op-amp extracted) the largest corner step between adjacent Miller codes is 7.83% (ss_cold), the trim reaches 0.950 MHz or lower and 1.046 MHz or higher at every corner, and the trimmed corner lies between 0.966 and 1.026 MHz. make crossings on the same netlists meets both reach rows and the step row at all ten crossings (doc/crossings.md).
 
 The bias block mirrors ibias into each section's stage-1 and stage-2 currents. In power-down every mirror gate goes to its rail, the stage-2 header opens and each stage-2 gate is tied to its own output, so the Miller capacitors keep their working charge. At release a one-shot (poly resistor, MIM capacitor, Schmitt trigger) holds the clamp for 1.1 to 1.9 us in the first-release schematic run. The clamp shorts outp to outn and mp to mn, so the filter starts from a zero differential state, while the common-mode loop stays closed and settles during the clamp. It never touches vcm.
 

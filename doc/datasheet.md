@@ -45,7 +45,7 @@ CI runs every bench at five corners:
 | ff_cold | ff | 1.98 V | -20 C | low |
 | ff_hot | ff | 1.98 V | 85 C | low |
 
-`make crossings` adds six crossings outside CI, with the supply at its other ends and the passives against the transistors (doc/crossings.md).
+`make crossings` adds ten crossings outside CI, with the supply at its other ends, the passives against the transistors, and typical transistors with R and C high and low at -20 and 85 C (doc/crossings.md).
 
 ## Results
 
@@ -89,22 +89,22 @@ The model row compares the real-number model with the transistors on the -3 dB f
 
 ## Trim
 
-The corner of the cascade follows wu = gm1/Cc almost alone, and wu moves with process and temperature, so every part is trimmed. At nominal codes the corner spreads from 0.73 to 1.33 MHz over the five corners (doc/trim_table.md). The Miller bank of each section is a fixed part plus three binary MIM units, switched on the stage-1 side, and spans 1.97 (section 1) and 1.92 (section 2) from code 0 to code 7. Well-shaped code pairs at one Miller code lie within 0.5% of each other, so tc1 fixes the shape and tcc the corner.
+The corner of the cascade follows wu = gm1/Cc almost alone, and wu moves with process and temperature, so every part is trimmed. At nominal codes the corner spreads from 0.83 to 1.25 MHz over the five corners with the PTAT reference (doc/trim_table.md). Each section's Miller bank is a fixed part plus seven MIM units on the thermometer lines of one decoder, and each code multiplies Cc by 1.072 (a span of 1.63 from code 0 to code 7). The C1 bank is a fixed part plus four binary units. Well-shaped code pairs at one Miller code lie within about 1% of each other, so tc1 fixes the shape and tcc the corner.
 
 The trim procedure (tcl/trim.tcl) picks both codes from two measured figures of the part, its -3 dB frequency and its gain at 700 kHz, whose Butterworth value is -0.24 dB:
 
 1. Measure at the nominal codes (tc1 = 7, tcc = 3).
-2. Step tcc from the corner error, with the corner going as 1/Cc(tcc), and move tc1 by three codes per Miller step to keep the shape.
-3. Set tc1 from the 700 kHz gain error, at about 0.2 dB per C1 code, and refine it once from the slope between the two readings.
+2. Step tcc from the corner error, with the corner going as 1/Cc(tcc) and each code multiplying Cc by the same ratio, and move tc1 by one code per Miller step to keep the shape.
+3. Set tc1 from the 700 kHz gain error, at about 0.3 dB per C1 code, and refine it once from the slope between the two readings.
 4. Measure the chosen Miller code's neighbour towards 1.00 MHz and keep the nearer, since a shape error biases the first corner reading.
 
-It takes at most five measurements and never measures a pair twice. The trimproc bench runs it on the transistors at every corner (results table). The trim, func, noise, hd3 and swing benches keep the full sweep of all 128 code pairs as the reference.
+It takes at most five measurements and never measures a pair twice. The func, noise, hd3, swing and cmstep benches trim the part this way, and the trimproc bench reports it at every corner (results table). The trim bench keeps the full sweep of all 128 code pairs as the reference.
 
-The worst trimmed error at the five corners is 4.5% (ff_hot). A 3-bit Miller bank wide enough for the spread steps by up to 12% at its low codes, so a part whose wu falls between two codes can end near 5% off. At two crossings the reach beyond the pick is short of the project's 3% margin (pending list). In the model's code table (doc/model_code_table.md) the crossing ss_hot_rc_typical, with typical passives and slow, hot transistors, has no well-shaped pair within 5% (1.051 MHz at best), while its transistor trim run reached 1.046 MHz. The model tables of the five corners, the other crossings and three mismatch draws all trim within 5% through the procedure.
+In the signoff run of the results table the largest corner step between adjacent Miller codes, each at its best-shaped C1 code, is 7.83% (ss_cold), so a part whose corner falls between two codes trims to within about 3.9%. The trimmed corners lie between 0.966 and 1.026 MHz, and the trim reaches below 0.950 MHz and above 1.046 MHz at every corner. make crossings gives the same at all ten crossings (steps of 7.41 to 7.79%, trimmed corners 0.974 to 1.023 MHz). The trim map (`make trim-map`, doc/trim_map.md, op-amp extracted) repeats the full sweep from -20 to 85 C at four conditions. The trimmed corner stays between 0.965 and 1.034 MHz at every temperature. A part trimmed once at 27 C and kept at its codes moves to 0.939 to 1.020 MHz over the same range, with the largest drift at tt and -20 C, so a part that must hold 5% without a retrim over the whole range needs its trim at the temperature of use.
 
 ## Power-down and wake-up
 
-With pd high every mirror gate is pulled to its rail, the stage-2 headers open and each stage-2 gate is tied to its own output, so the Miller capacitors keep their charge. The supply current is 1.31 uA at ff_hot (results table). When pd falls, a one-shot made of a poly resistor, a MIM capacitor and a Schmitt trigger holds the clamp for 1.2 to 1.9 us, shorting outp to outn and mp to mn and holding mp and mn at a replica of the stage-2 gate level. The clamp never touches vcm. The wake bench releases pd at the largest codes (tc1 = 15, tcc = 7) with the input common mode 0.1 V high. The output common mode is within 10 mV of its final value 2.1 to 3.2 us after release at the five corners. At the crossing ff_hot_rc_high it takes 5.6 us, which misses the 5 us row (pending list).
+With pd high every mirror gate is pulled to its rail, the stage-2 headers open and each stage-2 gate is tied to its own output, so the Miller capacitors keep their charge. The supply current is 1.31 uA at ff_hot (results table). When pd falls, a one-shot made of a poly resistor, a MIM capacitor and a Schmitt trigger holds the clamp for 1.1 to 1.9 us, shorting outp to outn and mp to mn. The common-mode loop stays closed while the clamp holds, so the clamp interval also settles the output common mode. The clamp never touches vcm. The wake bench releases pd at the largest codes (tc1 = 15, tcc = 7), once with the input common mode 0.1 V high and once 0.1 V low. The output common mode is within 10 mV of its final value 1.23 to 1.58 us after release at the five corners, and at most 2.33 us after release at the ten crossings (ff_hot_rc_high). At release it lies 2 to 38.6 mV from its final value, and it settles after release with a time constant of 0.29 to 0.47 us.
 
 ## Linearity against frequency
 
@@ -135,13 +135,16 @@ Input-referred noise density of the whole filter at the trimmed codes, from .noi
 
 Output common mode and clamp after power-down release at tc1 = 15 and tcc = 7 with the input common mode 0.1 V high (wake bench of the whole run, transistors).
 
+![Trim map](plots/trim_map.png)
+
+Trimmed corner against temperature at four conditions, and the corner of a part trimmed at 27 C and kept at its codes (`make trim-map`, full trim sweep at every point, transistors with the op-amp extracted).
+
 ![Drawn op-amp](mongmrc_ota_layout.png)
 
 mongmrc_ota with its CMFB as drawn by layout/mongmrc_ota.tcl after the re-sizing, 16,432 um2 by the LVS check of `signoff run signoff/mongmrc_ota.toml`, which is newer than the whole run (`make layout-png` from the built GDS).
 
 ## Not yet met
 
-- swing_700k: a 0.8 Vppd tone at 700 kHz compresses by 1.15 to 2.63 dB over the five corners against 1 dB, because stage 1 of section 2 slews. Three attempts are recorded in doc/failures.md; the lever is a class-AB or adaptively biased first stage.
-- Trim reach at two crossings and wake-up at the crossing ff_hot_rc_high, as above.
+- swing_700k: a 0.8 Vppd tone at 700 kHz compresses by 4.23 to 7.65 dB over the five corners against 1 dB, because stage 1 of section 2 slews. The row is marked out of reach with three recorded attempts (doc/failures.md). The stage-1 tail went from 151 to 80 uA for the headroom row, which made it worse than in the third release (1.15 to 2.63 dB). The lever is a class-AB or adaptively biased first stage.
 
 The pending list (signoff/pending) holds every open item with its reason and best figure.

@@ -115,7 +115,7 @@ Second review and second-release repairs
      - A trim procedure that picks the Miller code from the corner at nominal codes is biased by a Q error.
      - tcl/trim.tcl measures at nominal codes, steps the Miller code from the corner error, sets the C1 code from the 700 kHz gain (refined once from the slope of two readings), then measures the Miller code's neighbour towards 1.00 MHz and keeps the nearer. At most five measurements.
      - tests/cases/trim_procedure.test on closed-form parts (one with a droop that biases the first reading) and on full code tables: transistor tables at the five corners and four crossings, among them typical passives with slow, hot and fast, cold transistors, and model tables from make model-table at the corners, crossings and three mismatch draws. trimproc at every corner on the transistors.
-     - Met on the transistor tables (nine cases, each within 5% and within the full sweep's error plus one Miller step). trimproc single-corner runs: 0.990 MHz (tt), 1.012 (ss_cold), 1.044 (ss_hot), 0.963 (ff_cold), 0.955 (ff_hot), three to five measurements. Model cases from make model-table (five corners, six crossings, three mismatch draws at tt): 13 of 14 pass. The listed miss is ss_hot_rc_typical, where the model puts even the full sweep at 1.051 MHz and the procedure ends at 1.053 MHz; the transistor trim at that crossing reached 1.046 MHz.
+     - Met in the fourth release on the transistor tables of the trim bench (five corners and ten crossings, each within 5% and within the full sweep's error plus one Miller step) and on every model table of make model-table (five corners, ten crossings, three mismatch draws at tt, 0.968 to 1.035 MHz in three to five measurements). trimproc in the fourth-release run: 0.966 (tt) to 1.026 MHz (ss_hot). The third release's listed miss at ss_hot_rc_typical now passes at 1.020 MHz.
    * - R2-4
      - A model fed with the loaded wu counts k twice.
      - model/mongmrc.sv forms k from its loads and reads unloaded parameters: gm1 into a short across the stage-1 outputs, Cc per code from the bank current, and the open-circuit gain and output impedance of the op-amp alone (vo = av*vx + zo*io), from which come the DC gain, gm2*Zo, Zo, ro, the stage-2 pole and the Miller zero. C1 is read per code with its switch resistance, the op-amp input capacitance beside it.

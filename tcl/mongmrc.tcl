@@ -833,8 +833,7 @@ proc mongmrc::loop_margin {rows} {
 # Headroom groups of each cell: name, device type, gate net, then the two
 # channel nets in either order. The bias block's reference and sink are
 # self-cascode stacks whose long lower device sits in triode by design, so
-# each stack is judged on its upper device. The clamp's replica sink carries
-# current only while the clamp is held and is left out.
+# each stack is judged on its upper device.
 namespace eval mongmrc {
     variable headroom_groups {
         mongmrc_ota {

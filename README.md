@@ -83,12 +83,12 @@ The op-amp with its CMFB is drawn by layout/mongmrc_ota.tcl with Magic's own dev
 | tc1[3:0] | input | shape trim, binary, more C1 as the code rises, nominal 7 |
 | tcc[2:0] | input | corner trim, thermometer-decoded inside the macro, Miller capacitance 1.072 times larger at each code, nominal 3 |
 
-The largest input that stays linear falls with frequency, because each op-amp input carries vx = vout*w/wu and stage 1 must steer the Miller current. From `make linearity` (tt, trimmed, op-amp extracted), a 0.8 Vppd tone stays within 1 dB of the small-signal gain up to about 560 kHz, and at 700 kHz the input for 1 dB of compression is about 0.62 Vppd.
+The largest input that stays linear falls with frequency, because each op-amp input carries vx = vout*w/wu and stage 1 must steer the Miller current. From `make linearity` (tt, trimmed, op-amp extracted, fourth release), a 0.8 Vppd tone stays within 1 dB of the small-signal gain up to about 320 kHz, and at 700 kHz even 0.4 Vppd compresses by 1.86 dB. The re-sizing of stage 1 for headroom (80 uA at gm/Id 17) cost this range, and the specification binds linearity at 100 kHz only (HD3 row).
 
 | Tone, 0.8 Vppd | 200 kHz | 300 kHz | 400 kHz | 500 kHz | 600 kHz | 700 kHz | 800 kHz |
 |---|---|---|---|---|---|---|---|
-| Compression (dB) | 0.01 | 0.08 | 0.27 | 0.64 | 1.20 | 1.85 | 2.46 |
-| HD3 (dBc) | -50.2 | -40.6 | -34.6 | -30.7 | -28.2 | -26.8 | -26.8 |
+| Compression (dB) | 0.12 | 0.74 | 2.05 | 3.52 | 4.90 | 6.14 | 7.01 |
+| HD3 (dBc) | -37.2 | -28.3 | -24.6 | -23.2 | -23.0 | -24.0 | -25.6 |
 
 The specification's HD3 row holds at 100 kHz. The 700 kHz row (swing_700k, at most 1 dB) is the project's own and is still open.
 

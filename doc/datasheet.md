@@ -33,7 +33,7 @@ mongmrc is a hard-macro channel filter for the zero-IF receiver of a short-range
 | Temperature | -20 to 85 C |
 | Process | SKY130 tt, ss and ff, with res_high_po and MIM capacitors at their own corners |
 | Output load | at least 50 kohm differential, at most 2 pF per side |
-| Input swing | 0.8 Vppd at 100 kHz for the HD3 rows; the largest linear input falls above about 500 kHz (see below) |
+| Input swing | 0.8 Vppd at 100 kHz for the HD3 rows; a 0.8 Vppd tone compresses by more than 1 dB above about 320 kHz (see below) |
 
 CI runs every bench at five corners:
 
@@ -85,7 +85,7 @@ Every figure below comes from one whole signoff run (`make test`) at all five co
 | Highest corner frequency the trim reaches with a Butterworth shape | at least 1.03 | 1.0436 | MHz | ss_hot | 1.0436 | 1.6704 | met on the schematic |
 <!-- end of results table -->
 
-The model row compares the real-number model with the transistors on the -3 dB frequency at the nominal codes (7, 3) and both ends of the code ranges (0, 0 and 15, 7). Every other row is a transistor figure. `make model-table` also ran the model bench at the six crossings, where the model stays within 0.58% of the transistors (0.57% at ss_hot_rc_typical), and doc/model_code_table.md holds the model's corner at every code pair.
+The model row compares the real-number model with the transistors on the -3 dB frequency at the nominal codes (7, 3) and both ends of the code ranges (0, 0 and 15, 7). Every other row is a transistor figure. `make model-table` also ran the model bench at the ten crossings, where the model stays within 0.40% of the transistors (tt_cold_rc_low), and doc/model_code_table.md holds the model's corner at every code pair. Through the trim procedure every model table, at the five corners, the ten crossings and three mismatch draws at tt, trims to between 0.968 and 1.035 MHz.
 
 ## Trim
 
@@ -112,10 +112,10 @@ Each op-amp input carries vx = vout*w/wu, and stage 1 must steer the Miller curr
 
 | Tone, 0.8 Vppd | 200 kHz | 300 kHz | 400 kHz | 500 kHz | 600 kHz | 700 kHz | 800 kHz |
 |---|---|---|---|---|---|---|---|
-| Compression (dB) | 0.01 | 0.08 | 0.27 | 0.64 | 1.20 | 1.85 | 2.46 |
-| HD3 (dBc) | -50.2 | -40.6 | -34.6 | -30.7 | -28.2 | -26.8 | -26.8 |
+| Compression (dB) | 0.12 | 0.74 | 2.05 | 3.52 | 4.90 | 6.14 | 7.01 |
+| HD3 (dBc) | -37.2 | -28.3 | -24.6 | -23.2 | -23.0 | -24.0 | -25.6 |
 
-A 0.8 Vppd tone stays within 1 dB of the small-signal gain up to about 560 kHz. At 700 kHz the compression is 0.34 dB at 0.4 Vppd, 0.57 dB at 0.5 Vppd and 0.90 dB at 0.6 Vppd, so the input for 1 dB of compression there is about 0.62 Vppd.
+A 0.8 Vppd tone stays within 1 dB of the small-signal gain up to about 320 kHz. At 700 kHz the compression is 1.86 dB at 0.4 Vppd, 2.89 dB at 0.5 Vppd and 3.99 dB at 0.6 Vppd, so the input for 1 dB of compression there lies below 0.4 Vppd. In the third release, with stage 1 at 151 uA, 0.8 Vppd held 1 dB up to about 560 kHz. Stage 1 was re-sized to 80 uA at gm/Id 17 to meet the headroom row at ss_hot with the reference 1.3 times high and the input common mode 0.1 V low.
 
 The specification's HD3 row holds at 100 kHz. The project's 700 kHz compression row (swing_700k, at most 1 dB for 0.8 Vppd) is not met.
 

@@ -180,7 +180,7 @@ The third release was reviewed with the op-amp extracted, at the five corners, a
      - A clean clone took 39.8 minutes on 8 cores, because every trimmed bench swept all 128 code pairs.
      - func, noise, hd3, swing and cmstep run the trim procedure of tcl/trim.tcl, at most five AC runs, as the product is trimmed. The trim bench keeps the full sweep.
      - The clean-clone CI run, timed.
-     - CITIME
+     - Met. The clean-clone CI run of 2026-12-24 took 10.2 minutes on 8 cores, exit 0, against 39.8 minutes in the review. The trimmed benches take three to five AC runs each (trimproc reports the count).
    * - R3-5
      - Interleaving the resistors of both sections would couple the unfiltered input into section 2.
      - Each section's resistors interleaved by side only, the sections apart with a grounded strip, the inputs routed away from the outputs.

@@ -49,40 +49,42 @@ CI runs every bench at five corners:
 
 ## Results
 
-The table is written by tcl/readme_table.tcl from a whole signoff run, the clean-clone CI run of 2026-12-23 (20.8 minutes on 8 cores, exit 0, mongmrc_ota SIGNOFF PASS, mongmrc SIGNOFF OPEN with swing_700k open). The status column says "schematic" for every transistor figure, because the banks and the bias block are schematics. The op-amp with its CMFB (mongmrc_ota) is simulated from its extracted layout in every filter bench.
+The table is written by tcl/readme_table.tcl from a whole signoff run, the clean-clone CI run of 2026-12-24 (10.2 minutes on 8 cores, exit 0, mongmrc_ota SIGNOFF PASS, mongmrc SIGNOFF OPEN with swing_700k open and marked out of reach). The status column says "schematic" for every transistor figure, because the banks, the Miller decoder and the bias block are schematics. The op-amp with its CMFB (mongmrc_ota) is simulated from its extracted layout in every filter bench. The fourth-release signoff run, make crossings, make trim-map and make model-table named elsewhere in this datasheet ran on the same netlists, and the signoff run's figures equal those of the CI run.
 
 <!-- results table: written by tcl/readme_table.tcl from the signoff run's spec/table.md -->
-Every figure below comes from one whole signoff run (`make test`) at all five corners. mongmrc_ota is simulated from its extracted layout (capacitance only) and the banks and the bias block from their schematics, which the table's status calls the schematic. The model row compares the SystemVerilog model, with its parameters from block runs at the same corner, against transistor runs of the whole filter. Verdict of that run: OPEN.
+Every figure below comes from one whole signoff run (`make test`) at all five corners. mongmrc_ota is simulated from its extracted layout (capacitance only) and the banks, the Miller decoder and the bias block from their schematics, which the table's status calls the schematic. The model row compares the SystemVerilog model, with its parameters from block runs at the same corner, against transistor runs of the whole filter. Verdict of that run: OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Corner frequency at nominal codes, typical corner | at least 0.95, at most 1.05 | 0.98738 | MHz | tt | 0.98738 | 0.98738 | met on the schematic |
-| In-band tone gain in a transient after power-down release, trimmed | at least -0.5, at most 0.5 | -0.17725 | dB | ff_hot | -0.17725 | -0.045009 | met on the schematic |
-| 4 MHz tone rejection in the same transient | at least 40 | 45.013 | dB | ff_cold | 45.013 | 48.134 | met on the schematic |
-| Corner frequency after trim, extracted core | at least 0.95, at most 1.05 | 0.95485 | MHz | ff_hot | 0.95485 | 1.0436 | met on the schematic |
-| Passband peaking after trim | at most 0.5 | 0.013232 | dB | ff_cold | 0 | 0.013232 | met on the schematic |
-| Attenuation at 4 MHz after trim | at least 40 | 44.892 | dB | ff_cold | 44.892 | 48.019 | met on the schematic |
-| Input-referred noise, 1 kHz to 1 MHz, from .noise | at most 60 | 56.112 | uVrms | ss_hot | 41.538 | 56.112 | met on the schematic |
-| HD3 at 0.8 Vppd and 100 kHz | at most -50 | -63.987 | dBc | ff_hot | -72.465 | -63.987 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 3.2486 | us | ss_hot | 2.0788 | 3.2486 | met on the schematic |
-| Supply current in power-down, bench reference excluded | at most 2 | 1.3056 | uA | ff_hot | 1.3056 | 1.3056 | met on the schematic |
-| Supply power, active, no signal | at most 2 | 1.8723 | mW | tt | 1.8723 | 1.8723 | met on the schematic |
-| Op-amp phase margin with its in-circuit load, worst biquad and Miller code | at least 60 | 72.425 | deg | ff_hot | 72.425 | 83.401 | met on the schematic |
-| Common-mode loop phase margin, worst biquad | at least 60 | 69.095 | deg | ff_hot | 69.095 | 74.583 | met on the schematic |
-| Model against transistors on corner frequency, worst of three code pairs | at most 3 | 0.51034 | % | ss_hot | 0.25399 | 0.51034 | met on the schematic |
-| Corner frequency at nominal codes, before trim | at least 0.95, at most 1.05 | 1.3344 | MHz | ff_cold | 0.73417 | 1.3344 | missed on the schematic (stretch) |
-| Output offset from mismatch before trim, mean and 3 sigma | at least -10, at most 10 | 8.5289 | mV | tt, 3sigma of 30 samples | -7.9714 | 8.5289 | met on the schematic (stretch) |
-| HD3 at 0.8 Vppd and 100 kHz, stretch | at most -60 | -63.987 | dBc | ff_hot | -72.465 | -63.987 | met on the schematic (stretch) |
-| Output common mode within 10 mV after 0.1 V input and 50 mV vcm steps, trimmed | at most 5 | 1.11 | us | ss_cold | 0.61 | 1.11 | met on the schematic |
-| Compression of a 0.8 Vppd tone at 700 kHz against 0.08 Vppd, trimmed | at most 1 | 2.6349 | dB | ff_cold | 1.1511 | 2.6349 | missed on the schematic |
-| Bias currents within 2% of final after power-down release, block alone | at most 1 | 0.25026 | us | ss_cold | 0.23557 | 0.25026 | met on the schematic |
-| Op-amp DC gain with its in-circuit load, worst section | at least 60 | 65.488 | dB | ff_hot | 65.488 | 73.864 | met on the schematic |
-| Corner reached by the trim procedure on the transistors | at least 0.95, at most 1.05 | 0.95484 | MHz | ff_hot | 0.95484 | 1.0436 | met on the schematic |
-| Shape code picked by the trim search | at least 0, at most 15 | 0 |  | ss_hot | 0 | 12 | met on the schematic (stretch) |
-| Corner code picked by the trim search | at least 0, at most 7 | 0 |  | ss_hot | 0 | 6 | met on the schematic (stretch) |
-| Gain at 700 kHz after trim, Butterworth -0.24 dB within 0.25 dB | at least -0.49, at most 0.01 | -0.45725 | dB | tt | -0.45725 | -0.1303 | met on the schematic (stretch) |
-| Lowest corner frequency the trim reaches with a Butterworth shape | at most 0.97 | 0.96192 | MHz | ff_cold | 0.89794 | 0.96192 | met on the schematic |
-| Highest corner frequency the trim reaches with a Butterworth shape | at least 1.03 | 1.0436 | MHz | ss_hot | 1.0436 | 1.6704 | met on the schematic |
+| Corner frequency at nominal codes, typical corner | at least 0.95, at most 1.05 | 1.0269 | MHz | tt | 1.0269 | 1.0269 | met on the schematic |
+| In-band tone gain in a transient after power-down release, trimmed | at least -0.5, at most 0.5 | -0.10622 | dB | ff_cold | -0.10622 | -0.05097 | met on the schematic |
+| 4 MHz tone rejection in the same transient | at least 40 | 45.204 | dB | ff_hot | 45.204 | 48.858 | met on the schematic |
+| Corner frequency after trim, extracted core | at least 0.95, at most 1.05 | 0.96591 | MHz | tt | 0.96591 | 1.0256 | met on the schematic |
+| Passband peaking after trim | at most 0.5 | 0.096408 | dB | ff_hot | 0 | 0.096408 | met on the schematic |
+| Attenuation at 4 MHz after trim | at least 40 | 45.819 | dB | ff_hot | 45.819 | 48.601 | met on the schematic |
+| Input-referred noise, 1 kHz to 1 MHz, from .noise | at most 60 | 54.345 | uVrms | ss_hot | 42.926 | 54.345 | met on the schematic |
+| HD3 at 0.8 Vppd and 100 kHz | at most -50 | -52.446 | dBc | ff_cold | -63.463 | -52.446 | met on the schematic |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 1.5836 | us | ss_hot | 1.2338 | 1.5836 | met on the schematic |
+| Supply current in power-down, bench reference excluded | at most 2 | 1.3065 | uA | ff_hot | 1.3065 | 1.3065 | met on the schematic |
+| Supply power, active, no signal | at most 2 | 1.6752 | mW | tt | 1.6752 | 1.6752 | met on the schematic |
+| Op-amp phase margin with its in-circuit load, worst biquad and Miller code | at least 60 | 74.344 | deg | ff_cold | 74.344 | 82.341 | met on the schematic |
+| Common-mode loop phase margin, worst biquad | at least 60 | 66.468 | deg | ff_hot | 66.468 | 72.607 | met on the schematic |
+| Model against transistors on corner frequency, worst of three code pairs | at most 3 | 0.4714 | % | ff_cold | 0.24167 | 0.4714 | met on the schematic |
+| Corner frequency at nominal codes, before trim | at least 0.95, at most 1.05 | 1.2548 | MHz | ff_hot | 0.83256 | 1.2548 | missed on the schematic (stretch) |
+| Output offset from mismatch before trim, mean and 3 sigma | at least -10, at most 10 | -7.6225 | mV | tt, 3sigma of 30 samples | -7.6225 | 7.4302 | met on the schematic (stretch) |
+| HD3 at 0.8 Vppd and 100 kHz, stretch | at most -60 | -52.446 | dBc | ff_cold | -63.463 | -52.446 | missed on the schematic (stretch) |
+| Output common mode within 10 mV after 0.1 V input and 50 mV vcm steps, trimmed | at most 5 | 0.555 | us | ss_cold | 0.5 | 0.555 | met on the schematic |
+| Compression of a 0.8 Vppd tone at 700 kHz against 0.08 Vppd, trimmed | at most 1 | 7.6538 | dB | ff_cold | 4.2305 | 7.6538 | missed on the schematic |
+| Bias currents within 2% of final after power-down release, block alone | at most 1 | 0.28832 | us | ss_cold | 0.20463 | 0.28832 | met on the schematic |
+| Op-amp DC gain with its in-circuit load, worst section | at least 60 | 70.73 | dB | ff_hot | 70.73 | 71.669 | met on the schematic |
+| Smallest Vds above Vdsat of the tail and every mirror, reference 1.3 times, input common mode 0.1 V low | at least 80 | 93.319 | mV | ss_hot | 93.319 | 291.22 | met on the schematic |
+| Corner reached by the trim procedure on the transistors | at least 0.95, at most 1.05 | 0.966 | MHz | tt | 0.966 | 1.0256 | met on the schematic |
+| Shape code picked by the trim search | at least 0, at most 15 | 2 |  | ss_hot | 2 | 11 | met on the schematic (stretch) |
+| Corner code picked by the trim search | at least 0, at most 7 | 1 |  | ss_cold | 1 | 6 | met on the schematic (stretch) |
+| Gain at 700 kHz after trim, Butterworth -0.24 dB within 0.25 dB | at least -0.49, at most 0.01 | -0.014205 | dB | ff_hot | -0.39157 | -0.014205 | met on the schematic (stretch) |
+| Lowest corner frequency the trim reaches with a Butterworth shape | at most 0.97 | 0.94996 | MHz | ff_hot | 0.88495 | 0.94996 | met on the schematic |
+| Highest corner frequency the trim reaches with a Butterworth shape | at least 1.03 | 1.0463 | MHz | ss_cold | 1.0463 | 1.565 | met on the schematic |
+| Largest corner ratio between adjacent Miller codes, each at its best-shaped C1 code | at most 8.5 | 7.8315 | % | ss_cold | 7.4224 | 7.8315 | met on the schematic |
 <!-- end of results table -->
 
 The model row compares the real-number model with the transistors on the -3 dB frequency at the nominal codes (7, 3) and both ends of the code ranges (0, 0 and 15, 7). Every other row is a transistor figure. `make model-table` also ran the model bench at the ten crossings, where the model stays within 0.40% of the transistors (tt_cold_rc_low), and doc/model_code_table.md holds the model's corner at every code pair. Through the trim procedure every model table, at the five corners, the ten crossings and three mismatch draws at tt, trims to between 0.968 and 1.035 MHz.
@@ -104,7 +106,7 @@ In the signoff run of the results table the largest corner step between adjacent
 
 ## Power-down and wake-up
 
-With pd high every mirror gate is pulled to its rail, the stage-2 headers open and each stage-2 gate is tied to its own output, so the Miller capacitors keep their charge. The supply current is 1.31 uA at ff_hot (results table). When pd falls, a one-shot made of a poly resistor, a MIM capacitor and a Schmitt trigger holds the clamp for 1.1 to 1.9 us, shorting outp to outn and mp to mn. The common-mode loop stays closed while the clamp holds, so the clamp interval also settles the output common mode. The clamp never touches vcm. The wake bench releases pd at the largest codes (tc1 = 15, tcc = 7), once with the input common mode 0.1 V high and once 0.1 V low. The output common mode is within 10 mV of its final value 1.23 to 1.58 us after release at the five corners, and at most 2.33 us after release at the ten crossings (ff_hot_rc_high). At release it lies 2 to 38.6 mV from its final value, and it settles after release with a time constant of 0.29 to 0.47 us.
+With pd high every mirror gate is pulled to its rail, the stage-2 headers open and each stage-2 gate is tied to its own output, so the Miller capacitors keep their charge. The supply current is 1.31 uA at ff_hot (results table). When pd falls, a one-shot made of a poly resistor, a MIM capacitor and a Schmitt trigger holds the clamp for 1.1 to 1.9 us, shorting outp to outn and mp to mn. The common-mode loop stays closed while the clamp holds, so the clamp interval also settles the output common mode. Right after pd falls the outputs jump up, to 1.76 V at ff_hot in the wake plot, and the loop brings them back to their final level before the clamp lets go. The clamp never touches vcm. The wake bench releases pd at the largest codes (tc1 = 15, tcc = 7), once with the input common mode 0.1 V high and once 0.1 V low. The output common mode is within 10 mV of its final value 1.23 to 1.58 us after release at the five corners, and at most 2.33 us after release at the ten crossings (ff_hot_rc_high). At release it lies 2 to 38.6 mV from its final value, and it settles after release with a time constant of 0.29 to 0.47 us.
 
 ## Linearity against frequency
 
@@ -121,7 +123,7 @@ The specification's HD3 row holds at 100 kHz. The project's 700 kHz compression 
 
 ## Plots
 
-The plots are drawn by `make plots` (tcl/plots.tcl with gnuplot) from the run folders of the same clean-clone CI run, with mongmrc_ota extracted and the other cells from their schematics.
+The plots are drawn by `make plots` (tcl/plots.tcl with gnuplot) from the run folders of the same clean-clone CI run, with mongmrc_ota extracted and the other cells from their schematics, apart from the trim map, which `make trim-map` draws.
 
 ![Trimmed response at the five corners](plots/response.png)
 

@@ -111,12 +111,12 @@ The specification's HD3 row holds at 100 kHz. The 700 kHz row (swing_700k, at mo
 
 ## Benches
 
-Every bench drives the filter through 50 ohm per side with real edges, feeds vcm from vdd/2 through 1 kohm and ibias from a separate supply, and loads the output with 25 kohm and 2 pF per side. Benches that need a trimmed filter run the trim procedure of tcl/trim.tcl themselves, as a tester would, with one AC run for each code pair it asks for (at most five), and log the kept codes in bench.log. Only the trim bench sweeps all 128 code pairs.
+Every bench drives the filter through 50 ohm per side with real edges, feeds vcm from vdd/2 through 1 kohm and ibias, 10 uA at 27 C and proportional to absolute temperature, from a separate supply, and loads the output with 25 kohm and 2 pF per side. Benches that need a trimmed filter run the trim procedure of tcl/trim.tcl themselves, as a tester would, with one AC run for each code pair it asks for (at most five), and log the kept codes in bench.log. Only the trim bench sweeps all 128 code pairs.
 
 | Bench | What it does | Figures |
 |---|---|---|
 | ac | AC at nominal codes | f3db_mhz |
-| trim | AC at all 128 code pairs, picks the pair nearest 1 MHz with a good shape, and the largest corner ratio between adjacent Miller codes, each at its best-shaped C1 code | f3db_mhz, peaking_db, atten_4mhz_db, gain_700k_db, code_c1, code_cc, f3db_untrimmed_mhz, f3db_lowest_mhz, f3db_highest_mhz, step_max_pct |
+| trim | AC at all 128 code pairs, picks the pair nearest 1 MHz with a good shape, and the largest corner ratio between adjacent Miller codes, each at the C1 code whose gain at 0.7 times its own corner lies nearest the Butterworth -0.24 dB | f3db_mhz, peaking_db, atten_4mhz_db, gain_700k_db, code_c1, code_cc, f3db_untrimmed_mhz, f3db_lowest_mhz, f3db_highest_mhz, step_max_pct |
 | trimproc | the trim procedure of tcl/trim.tcl, one AC run for each code pair it asks for | measurements, f3db_mhz, gain_700k_db, code_c1, code_cc |
 | func | pd released at 1 us with 0.2 Vppd tones at 200 kHz and 4 MHz, trimmed | gain_db, reject_db |
 | noise | .noise from 1 kHz to 1 MHz, trimmed, each op-amp's input noise at 100 kHz, and the largest shares of the noise power by device | irn_uvrms, en_nv, en1_nv, en2_nv |

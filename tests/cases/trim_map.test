@@ -11,7 +11,37 @@ source [file join $root tcl trim_map.tcl]
 # point's own pick, so the two columns differ.
 set cases [file join $root tests cases trim_map]
 set config [file join $cases map.toml]
-set runs [file join $cases runs]
+
+# The run folders are kept as one text file and written out here, each file
+# below its "--- file" line.
+proc unpack_runs {source target} {
+    set channel [open $source]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    set name ""
+    set body {}
+    foreach line [concat $lines [list "--- file"]] {
+        if {[string match "--- file*" $line]} {
+            if {$name ne ""} {
+                set path [file join $target $name]
+                file mkdir [file dirname $path]
+                set out [open $path w]
+                puts -nonewline $out [join $body \n]\n
+                close $out
+            }
+            set name [string trim [string range $line 8 end]]
+            set body {}
+        } elseif {$name ne ""} {
+            lappend body $line
+        }
+    }
+}
+set runs [file join [temporaryDirectory] trim_map_runs]
+file delete -force $runs
+unpack_runs [file join $cases runs.txt] $runs
 set points {tt_27c ss_25c tt_40c tt_m5c ss_27c tt_25c ss_40c}
 
 proc rows {map label} {

@@ -155,31 +155,12 @@ proc data {name} {
     return [mongmrc::read_columns [file join [mongmrc::setting DIR] $name.txt] 3]
 }
 
-proc margin {rows} {
-    set freqs {}
-    set reals {}
-    set imags {}
-    foreach row $rows {
-        lassign $row f re im
-        lappend freqs $f
-        lappend reals $re
-        lappend imags $im
-    }
-    return [mongmrc::phase_margin $freqs $reals $imags]
-}
-
-proc slurp {file} {
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Operating point of the macro with the reference 1.3 times its own
 # (a second PTAT source of 3 uA at 27 C beside the fixture's) and both inputs
 # 0.1 V below vcm. Returns rows of group, device, vds and vdsat.
 proc headroom_readings {placements} {
-    set netlist [slurp [mongmrc::setting NETLIST]]
+    set netlist [mongmrc::slurp [mongmrc::setting NETLIST]]
     set devices {}
     set prints {}
     foreach placement $placements {
@@ -200,7 +181,7 @@ proc headroom_readings {placements} {
         "vsigp sigp 0 {vdd / 2 - 0.1}" "vsign sign 0 {vdd / 2 - 0.1}" "vpdrv pdrv 0 0" \
         ".control" "op" {*}$prints ".endc"] \n]
     mongmrc::simulate headroom $text
-    set values [mongmrc::printed_values [string tolower [slurp [file join [mongmrc::setting DIR] headroom.txt]]]]
+    set values [mongmrc::printed_values [string tolower [mongmrc::slurp [file join [mongmrc::setting DIR] headroom.txt]]]]
     set readings {}
     foreach device $devices {
         lassign $device group name
@@ -221,7 +202,7 @@ mongmrc::main {
     mongmrc::simulate loop [join [list [mongmrc::deck_includes "mongmrc loops: op-amp gain in the closed sections at every Miller code, common-mode loop by double injection at the op-amp outputs"] $loop_deck] \n]
 
     # OPERATING POINT
-    set point [mongmrc::printed_values [slurp [file join [mongmrc::setting DIR] loop_op.txt]]]
+    set point [mongmrc::printed_values [mongmrc::slurp [file join [mongmrc::setting DIR] loop_op.txt]]]
     foreach name {out1_cm_v out2_cm_v stage1_cm1_v stage1_cm2_v} {
         if {![dict exists $point $name]} {
             error "the operating point gives no $name"
@@ -234,13 +215,13 @@ mongmrc::main {
     set worst_dm ""
     for {set code 0} {$code < 8} {incr code} {
         foreach section {1 2} {
-            set dm [dict get [margin [data dm${section}_$code]] margin_deg]
+            set dm [dict get [mongmrc::rows_margin [data dm${section}_$code]] margin_deg]
             mongmrc::note "tcc $code section $section: dm $dm deg"
             if {$worst_dm eq "" || $dm < $worst_dm} {set worst_dm $dm}
         }
     }
     foreach section {1 2} {
-        mongmrc::figure wu${section}_mhz [expr {[dict get [margin [data dm${section}_3]] unity_hz] / 1e6}]
+        mongmrc::figure wu${section}_mhz [expr {[dict get [mongmrc::rows_margin [data dm${section}_3]] unity_hz] / 1e6}]
     }
     mongmrc::figure pm_dm_deg $worst_dm
 

@@ -6,6 +6,38 @@ namespace eval mongmrc {
     variable nominal {tc1 7 tcc 3}
 }
 
+# FILES
+
+proc mongmrc::slurp {file} {
+    if {![file isfile $file]} {
+        error "missing $file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Runs gnuplot on a script that writes png, and moves the picture to out only
+# when gnuplot ended cleanly. Anything gnuplot prints, warnings included,
+# fails the plot. The script is kept beside png.
+proc mongmrc::gnuplot {script png out} {
+    set deck [file rootname $png].gp
+    file delete $png
+    set channel [open $deck w]
+    puts $channel $script
+    close $channel
+    if {[catch {exec gnuplot $deck} message]} {
+        error "gnuplot failed on $deck: $message"
+    }
+    if {![file exists $png] || [file size $png] < 1000} {
+        error "gnuplot wrote no picture [file tail $png]"
+    }
+    file mkdir [file dirname $out]
+    file rename -force $png $out
+    return $out
+}
+
 # RUN SETTINGS
 
 proc mongmrc::setting {name} {
@@ -794,10 +826,8 @@ proc mongmrc::double_injection {voltage current} {
 }
 
 # Phase margin of a loop gain given as rows of frequency, real and imaginary
-# part. A loop gain whose phase rises more than 45 deg above its start before
-# the unity crossing has a right-half-plane pole, because the break leaves a
-# loop closed, and it is refused as the margin read from it means nothing.
-proc mongmrc::loop_margin {rows} {
+# part.
+proc mongmrc::rows_margin {rows} {
     set freqs {}
     set reals {}
     set imags {}
@@ -807,11 +837,19 @@ proc mongmrc::loop_margin {rows} {
         lappend reals $re
         lappend imags $im
     }
-    set reading [phase_margin $freqs $reals $imags]
+    return [phase_margin $freqs $reals $imags]
+}
+
+# The same, for a loop gain whose phase rises more than 45 deg above its start before
+# the unity crossing has a right-half-plane pole, because the break leaves a
+# loop closed, and it is refused as the margin read from it means nothing.
+proc mongmrc::loop_margin {rows} {
+    set reading [rows_margin $rows]
     set pi [expr {acos(-1.0)}]
     set start ""
     set previous ""
-    foreach f $freqs re $reals im $imags {
+    foreach row $rows {
+        lassign $row f re im
         if {$f > [dict get $reading unity_hz]} break
         set phase [expr {atan2($im, $re) * 180.0 / $pi}]
         if {$previous ne ""} {

@@ -9,15 +9,6 @@ namespace eval plots {
     variable benches {response trim noise noise wake wake}
 }
 
-proc plots::slurp {file} {
-    if {![file isfile $file]} {
-        error "missing $file"
-    }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # READ THE RUNS
 
@@ -44,7 +35,7 @@ proc plots::columns {file count} {
 
 proc plots::picked_codes {folder} {
     set file [file join $folder bench.log]
-    set picks [regexp -all -inline -line {^picked tc1 (\S+) tcc (\S+)\s*$} [slurp $file]]
+    set picks [regexp -all -inline -line {^picked tc1 (\S+) tcc (\S+)\s*$} [mongmrc::slurp $file]]
     if {[llength $picks] != 3} {
         error "$file does not name exactly one picked code pair"
     }
@@ -63,7 +54,7 @@ proc plots::sweep_index {folder tc1 tcc} {
     set file [file join $folder trim_table.txt]
     set index 0
     set found ""
-    foreach line [split [string trim [slurp $file]] \n] {
+    foreach line [split [string trim [mongmrc::slurp $file]] \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 7} {
             error "garbled line in $file: $line"
@@ -88,7 +79,7 @@ proc plots::sweep_index {folder tc1 tcc} {
 }
 
 proc plots::opamp_source {folder} {
-    set text [slurp [file join $folder cells.spice]]
+    set text [mongmrc::slurp [file join $folder cells.spice]]
     if {![regexp -line {^\.subckt mongmrc_ota\s} $text]} {
         error "[file join $folder cells.spice] holds no mongmrc_ota"
     }
@@ -152,7 +143,7 @@ proc plots::describe_run {base} {
     if {![file exists $report_file]} {
         return "single bench runs, with no report.json beside them"
     }
-    set report [json::json2dict [slurp $report_file]]
+    set report [json::json2dict [mongmrc::slurp $report_file]]
     foreach key {name verdict not_run} {
         if {![dict exists $report $key]} {
             error "$report_file has no $key"
@@ -247,25 +238,8 @@ proc plots::wake_script {data png} {
     return [join $lines \n]
 }
 
-# Runs gnuplot on the script in the work folder and moves the picture into
-# place only when gnuplot ended cleanly. Anything gnuplot prints, warnings
-# included, fails the plot.
 proc plots::draw {name script work out} {
-    set png [file join $work $name.png]
-    set deck [file join $work $name.gp]
-    file delete $png
-    set channel [open $deck w]
-    puts $channel $script
-    close $channel
-    if {[catch {exec gnuplot $deck} message]} {
-        error "gnuplot failed on $deck: $message"
-    }
-    if {![file exists $png] || [file size $png] < 1000} {
-        error "gnuplot wrote no picture for $name"
-    }
-    file mkdir $out
-    file rename -force $png [file join $out $name.png]
-    return [file join $out $name.png]
+    mongmrc::gnuplot $script [file join $work $name.png] [file join $out $name.png]
 }
 
 proc plots::relative {path} {

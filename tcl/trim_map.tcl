@@ -13,10 +13,7 @@ proc trim_map::slurp {file} {
     if {![file isfile $file]} {
         error "missing [file tail $file]"
     }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [mongmrc::slurp $file]
 }
 
 # CONFIGURATION
@@ -342,23 +339,6 @@ proc trim_map::plot_script {map png} {
     return [join $lines \n]
 }
 
-# Anything gnuplot prints, warnings included, fails the plot.
-proc trim_map::draw {script png out} {
-    set deck [file rootname $png].gp
-    file delete $png
-    set channel [open $deck w]
-    puts $channel $script
-    close $channel
-    if {[catch {exec gnuplot $deck} message]} {
-        error "gnuplot failed on $deck: $message"
-    }
-    if {![file exists $png] || [file size $png] < 1000} {
-        error "gnuplot wrote no picture"
-    }
-    file mkdir [file dirname $out]
-    file rename -force $png $out
-}
-
 proc trim_map::main {arguments} {
     variable root
     set options [dict create -config "" -points "" -runs "" -out "" -plot "" \
@@ -384,7 +364,7 @@ proc trim_map::main {arguments} {
     set text [markdown $map $config]
     file mkdir [dict get $options -work]
     set png [file join [dict get $options -work] trim_map.png]
-    draw [plot_script $map $png] $png [dict get $options -plot]
+    mongmrc::gnuplot [plot_script $map $png] $png [dict get $options -plot]
     set channel [open [dict get $options -out] w]
     puts -nonewline $channel $text
     close $channel

@@ -1,6 +1,7 @@
 package require Tcl 8.6
 package require csv
 package require json
+source [file join [file dirname [info script]] mongmrc.tcl]
 
 namespace eval trim_table {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -10,15 +11,6 @@ namespace eval trim_table {
     }
 }
 
-proc trim_table::slurp {file} {
-    if {![file exists $file]} {
-        error "missing $file"
-    }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # READ THE RUN
 
@@ -26,7 +18,7 @@ proc trim_table::slurp {file} {
 # the order of the file, and the netlist kinds that the rows were judged on.
 proc trim_table::read_values {file} {
     variable needed
-    set lines [split [string trim [slurp $file]] \n]
+    set lines [split [string trim [mongmrc::slurp $file]] \n]
     if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
         error "$file has no values header"
     }
@@ -76,7 +68,7 @@ proc trim_table::read_values {file} {
 }
 
 proc trim_table::describe_run {file} {
-    set report [json::json2dict [slurp $file]]
+    set report [json::json2dict [mongmrc::slurp $file]]
     foreach key {name verdict} {
         if {![dict exists $report $key]} {
             error "$file has no $key"

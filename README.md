@@ -60,13 +60,13 @@ Each section is an inverting Active-Gm-RC biquad with R1 = R2 = 8 kohm (res_high
 
 The op-amp is a two-stage Miller amplifier. The sizing figures in this paragraph come from block runs of the op-amp at tt on the schematic. Its nfet_01v8_lvt input pair (66/2) runs at gm/Id near 17 with gm1 = 0.65 mS on an 80 uA tail. That inversion level is a compromise: a lower one leaves the tail too little room at ss_hot with the input common mode 0.1 V low, and a higher one costs HD3 in section 2 at ff_cold. The tail (320/1) mirrors a 40/1 ib1 diode at 0.25 uA/sq, so its Vdsat stays near 80 mV at ss_hot. The pfet_01v8_lvt loads (160/1 with 3.3 kohm source degeneration, Gm near 0.32*gm1) take their gates from the CMFB, which senses the outputs through two 200 kohm resistors, so one common-mode loop runs through both stages. The sense inputs are ports of their own (sensep, sensen), which the top level joins to the outputs, so that a bench can break the whole common-mode loop at the op-amp outputs. The CMFB pair is unequal on purpose: its sense side takes a quarter of the 40 uA tail, so the loads can reach four times their working current while the outputs slew back after power-down release. A 5.5 kohm resistor between its split tails sets the common-mode crossing below the pole of the diode node that drives the load gates. Stage 2 is a pfet_01v8_lvt common source (160/1) on nfet_01v8 mirror sinks of 160 uA per side in section 1 and 150 uA in section 2, behind a pfet_01v8 power-down header. A res_high_po nulling resistor sits between each stage-1 output and its Miller bank.
 
-The Miller bank sets the corner and the C1 bank the shape. Each Miller bank is a fixed MIM part plus seven units, switched on the stage-1 side by the seven thermometer lines of one static decoder (mongmrc_decoder), and every unit is sized so that each code multiplies Cc by the same 1.072. By the kit's MIM area model at tt, section 1 runs from 29.4 pF at code 0 to 47.8 pF at code 7 (a span of 1.63) and section 2 from 74.8 to 121.8 pF. A corner that falls between two codes is therefore at most about 3.7% from one of them. The C1 banks are a fixed part plus four binary units behind transmission gates, 15.6 pF plus 1.50 pF a code in section 1 and 0.409 times that in section 2, so that code 0 keeps the shape at the highest wu with R and C high and code 15 at the lowest wu with R and C low. Both bank types are one parameterised sheet each, and the sections pass their own sizes from spice/mongmrc_biquad.spice. In the fourth-release signoff run (five corners, op-amp extracted) the largest corner step between adjacent Miller codes is 7.83% (ss_cold), the trim reaches 0.950 MHz or lower and 1.046 MHz or higher at every corner, and the trimmed corner lies between 0.966 and 1.026 MHz. make crossings on the same netlists meets both reach rows and the step row at all ten crossings (doc/crossings.md).
+The Miller bank sets the corner and the C1 bank the shape. Each Miller bank is a fixed MIM part plus seven units, switched on the stage-1 side by the seven thermometer lines of one static decoder (mongmrc_decoder), and every unit is sized so that each code multiplies Cc by the same 1.072. Computed from the kit's MIM area and perimeter capacitance at tt, section 1 runs from 29.4 pF at code 0 to 47.8 pF at code 7 (a span of 1.63) and section 2 from 74.8 to 121.8 pF. A corner that falls between two codes is therefore at most about 3.7% from one of them. The C1 banks are a fixed part plus four binary units behind transmission gates, 15.6 pF plus 1.50 pF a code in section 1 and 0.409 times that in section 2, so that code 0 keeps the shape at the highest wu with R and C high and code 15 at the lowest wu with R and C low. Both bank types are one parameterised sheet each, and the sections pass their own sizes from spice/mongmrc_biquad.spice. In the CI run under Results (five corners, op-amp extracted, the other cells from their schematics) the largest corner step between adjacent Miller codes is 7.83% (ss_cold), the trim reaches 0.950 MHz or lower and 1.046 MHz or higher at every corner, and the trimmed corner lies between 0.966 and 1.026 MHz. make crossings on the same netlists (op-amp extracted, the other cells from their schematics) meets both reach rows and the step row at all ten crossings (doc/crossings.md).
 
-The bias block mirrors ibias into each section's stage-1 and stage-2 currents. In power-down every mirror gate goes to its rail, the stage-2 header opens and each stage-2 gate is tied to its own output, so the Miller capacitors keep their working charge. At release a one-shot (poly resistor, MIM capacitor, Schmitt trigger) holds the clamp for 1.1 to 1.9 us in the first-release schematic run. The clamp shorts outp to outn and mp to mn, so the filter starts from a zero differential state, while the common-mode loop stays closed and settles during the clamp. It never touches vcm.
+The bias block mirrors ibias into each section's stage-1 and stage-2 currents. In power-down every mirror gate goes to its rail, the stage-2 header opens and each stage-2 gate is tied to its own output, so the Miller capacitors keep their working charge. At release a one-shot (poly resistor, MIM capacitor, Schmitt trigger) holds the clamp for 1.12 (ff_cold) to 1.91 us (ss_cold) in the wake bench of the CI run under Results (bias from its schematic). The clamp shorts outp to outn and mp to mn, so the filter starts from a zero differential state, while the common-mode loop stays closed and settles during the clamp. It never touches vcm.
 
 ## Layout
 
-The op-amp with its CMFB is drawn by layout/mongmrc_ota.tcl with Magic's own device generators, placed and wired by coordinates. The LVS check of a `signoff run signoff/mongmrc_ota.toml` on the re-sized op-amp gives its area as 16,432 um2. That run ended SIGNOFF PASS, with a worst ota_margin of 78.6 deg at ff_cold, and is newer than the whole run under Results. The input pair is a common-centroid ABBA row with dummies above its tail row, the loads are interdigitated with their degeneration resistors side by side, and the 200 kohm sense resistors are interleaved segments. The CMFB pair, its tails and its diodes are each drawn B A B A B at their 3:1 ratio, the larger side as three units and the smaller as two, and the pair has dummies at both ends. The tails share the row of the stage-2 sinks, because the tail row has no room left, and the diodes sit beside the small PMOS switches. A p+ ring round the NMOS group is the only substrate tie and an n-well ring on vdd surrounds the PMOS group. signoff/mongmrc_ota.toml checks DRC, LVS and extraction and runs the ota bench on the extracted netlist, and a planted missing via on one input-pair unit must fail LVS. The gp/gn, mp/mn and outp/outn runs are of equal length within a few um but are not strict mirror images.
+The op-amp with its CMFB is drawn by layout/mongmrc_ota.tcl with Magic's own device generators, placed and wired by coordinates. The LVS check of a `signoff run signoff/mongmrc_ota.toml` on the re-sized op-amp gives its area as 16,432 um2. In the CI run under Results that configuration ended SIGNOFF PASS, with a worst ota_margin of 78.7 deg at ff_cold (extracted). The input pair is a common-centroid ABBA row with dummies above its tail row, the loads are interdigitated with their degeneration resistors side by side, and the 200 kohm sense resistors are interleaved segments. The CMFB pair, its tails and its diodes are each drawn B A B A B at their 3:1 ratio, the larger side as three units and the smaller as two, and the pair has dummies at both ends. The tails share the row of the stage-2 sinks, because the tail row has no room left, and the diodes sit beside the small PMOS switches. A p+ ring round the NMOS group is the only substrate tie and an n-well ring on vdd surrounds the PMOS group. signoff/mongmrc_ota.toml checks DRC, LVS and extraction and runs the ota bench on the extracted netlist, and a planted missing via on one input-pair unit must fail LVS. The gp/gn, mp/mn and outp/outn runs are of equal length within a few um but are not strict mirror images.
 
 ![mongmrc_ota layout](doc/mongmrc_ota_layout.png)
 
@@ -85,14 +85,14 @@ The op-amp with its CMFB is drawn by layout/mongmrc_ota.tcl with Magic's own dev
 | tc1[3:0] | input | shape trim, binary, more C1 as the code rises, nominal 7 |
 | tcc[2:0] | input | corner trim, thermometer-decoded inside the macro, Miller capacitance 1.072 times larger at each code, nominal 3 |
 
-The largest input that stays linear falls with frequency, because each op-amp input carries vx = vout*w/wu and stage 1 must steer the Miller current. From `make linearity` (tt, trimmed, op-amp extracted, fourth release), a 0.8 Vppd tone stays within 1 dB of the small-signal gain up to about 320 kHz, and at 700 kHz even 0.4 Vppd compresses by 1.86 dB. The re-sizing of stage 1 for headroom (80 uA at gm/Id 17) cost this range, and the specification binds linearity at 100 kHz only (HD3 row).
+The largest input that stays linear falls with frequency, because each op-amp input carries vx = vout*w/wu and stage 1 must steer the Miller current. From `make linearity` (doc/linearity.md: tt, trimmed, op-amp extracted and the other cells from their schematics, on the netlists of the CI run under Results), a 0.8 Vppd tone stays within 1 dB of the small-signal gain up to about 320 kHz, and at 700 kHz even 0.4 Vppd compresses by 1.86 dB. The re-sizing of stage 1 for headroom (80 uA at gm/Id 17) cost this range, and the specification binds linearity at 100 kHz only (HD3 row).
 
 | Tone, 0.8 Vppd | 200 kHz | 300 kHz | 400 kHz | 500 kHz | 600 kHz | 700 kHz | 800 kHz |
 |---|---|---|---|---|---|---|---|
 | Compression (dB) | 0.12 | 0.74 | 2.05 | 3.52 | 4.90 | 6.14 | 7.01 |
 | HD3 (dBc) | -37.2 | -28.3 | -24.6 | -23.2 | -23.0 | -24.0 | -25.6 |
 
-The specification's HD3 row holds at 100 kHz. The 700 kHz row (swing_700k, at most 1 dB) is the project's own and is still open.
+The specification's HD3 row holds at 100 kHz. The 700 kHz row (swing_700k, at most 1 dB) is the project's own, and it stays on the pending list marked out of reach.
 
 ## Cells
 
@@ -156,7 +156,7 @@ The parameter file has one `name value` line for each parameter, in SI units, an
 | sN.pole_hz.M | stage-2 pole, unloaded, placed as output capacitance | phase of zo at 10 MHz |
 | sN.zero_s.M | time constant of the Miller zero that the nulling resistor leaves, positive in the right half plane | phase of av at 1 MHz |
 
-N is the section, C the C1 code and M the Miller code. av and zo come from vo = av*vx + zo*io with two excitations of the op-amp in its section's network (extracted mongmrc_ota, fed by mongmrc_bias), as in the ota bench. Note that the open-circuit gain in band is gm1/(s*Cc) times gm2*Zo, and in the model bench's block runs at tt and ff_hot (extracted op-amp) gm2*Zo is 0.975 to 0.98, so gm1/Cc alone overstates wu by 2 to 2.5%.
+N is the section, C the C1 code and M the Miller code. av and zo come from vo = av*vx + zo*io with two excitations of the op-amp in its section's network (extracted mongmrc_ota, fed by mongmrc_bias), as in the ota bench. Note that the open-circuit gain in band is gm1/(s*Cc) times gm2*Zo, and in the model bench's block runs of the CI run under Results at tt and ff_hot (extracted op-amp, bias from its schematic) gm2*Zo is 0.977 to 0.978 at Miller code 3, so gm1/Cc alone overstates wu by about 2.3%.
 
 `make model-test` runs the testbench. It writes an ideal Butterworth parameter set (Zo near 0, no parasitics), checks the corner at 1 MHz within 0.1% and the shape against the Butterworth magnitude, then doubles C1 and Cc through code 15 and Miller code 7 and checks 0.5 MHz.
 

@@ -106,7 +106,7 @@ In the signoff run of the results table the largest corner step between adjacent
 
 ## Power-down and wake-up
 
-With pd high every mirror gate is pulled to its rail, the stage-2 headers open and each stage-2 gate is tied to its own output, so the Miller capacitors keep their charge. The supply current is 1.31 uA at ff_hot (results table). When pd falls, a one-shot made of a poly resistor, a MIM capacitor and a Schmitt trigger holds the clamp for 1.1 to 1.9 us, shorting outp to outn and mp to mn. The common-mode loop stays closed while the clamp holds, so the clamp interval also settles the output common mode. Right after pd falls the outputs jump up, to 1.76 V at ff_hot in the wake plot, and the loop brings them back to their final level before the clamp lets go. The clamp never touches vcm. The wake bench releases pd at the largest codes (tc1 = 15, tcc = 7), once with the input common mode 0.1 V high and once 0.1 V low. The output common mode is within 10 mV of its final value 1.23 to 1.58 us after release at the five corners, and at most 2.33 us after release at the ten crossings (ff_hot_rc_high). At release it lies 2 to 38.6 mV from its final value, and it settles after release with a time constant of 0.29 to 0.47 us.
+With pd high every mirror gate is pulled to its rail, the stage-2 headers open and each stage-2 gate is tied to its own output, so the Miller capacitors keep their charge. The supply current is 1.31 uA at ff_hot (results table). When pd falls, a one-shot made of a poly resistor, a MIM capacitor and a Schmitt trigger holds the clamp for 1.12 to 1.91 us (wake bench of the CI run, bias from its schematic), shorting outp to outn and mp to mn. The common-mode loop stays closed while the clamp holds, so the clamp interval also settles the output common mode. Right after pd falls the outputs jump up, to 1.76 V at ff_hot in the wake plot, and the loop brings them back to their final level before the clamp lets go. The clamp never touches vcm. The wake bench releases pd at the largest codes (tc1 = 15, tcc = 7), once with the input common mode 0.1 V high and once 0.1 V low. The output common mode is within 10 mV of its final value 1.23 to 1.58 us after release at the five corners, and at most 2.33 us after release at the ten crossings (ff_hot_rc_high). At release it lies 2 to 38.6 mV from its final value, and it settles after release with a time constant of 0.29 to 0.47 us.
 
 ## Linearity against frequency
 

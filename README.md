@@ -1,6 +1,6 @@
 # mongmrc
 
-mongmrc is a hard-macro channel filter for the zero-IF receiver of a short-range medical radio. It is a fully differential 4th-order Butterworth low-pass with a 1.00 MHz corner and 0 dB gain, on SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C). Two Active-Gm-RC biquads are cascaded, the high-Q section first. In each one the op-amp runs as an open-loop integrator, so its unity-gain frequency is a filter component (Advanced Analog Filters for Telecommunications, Section II). Two static trim words, shared by both sections, hold the corner within 5% at every corner: a 4-bit C1 bank sets the RC product and the shape, and a 3-bit Miller bank sets the op-amp unity-gain frequency and with it the corner. A power-down pin and a one-shot clamp give a defined wake-up, so the radio can duty-cycle the filter between packets.
+mongmrc is a hard-macro channel filter for the zero-IF receiver of a short-range medical radio. It is a fully differential 4th-order Butterworth low-pass with a 1.00 MHz corner and 0 dB gain, on SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C). Two Active-Gm-RC biquads are cascaded, the high-Q section first. In each one the op-amp runs as an open-loop integrator, so its unity-gain frequency is a filter component (Advanced Analog Filters for Telecommunications, Section II). Two static trim words, shared by both sections, hold the corner within 5% at every corner when the part is trimmed at its supply and temperature of use: a 4-bit C1 bank sets the RC product and the shape, and a 3-bit Miller bank sets the op-amp unity-gain frequency and with it the corner. A power-down pin and a one-shot clamp give a defined wake-up, so the radio can duty-cycle the filter between packets.
 
 ```
             tc1[3:0]  tcc[2:0]                   tc1[3:0]  tcc[2:0]

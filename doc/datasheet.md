@@ -1,6 +1,6 @@
 # mongmrc datasheet
 
-mongmrc is a hard-macro channel filter for the zero-IF receiver of a short-range medical radio, on SKY130 at 1.8 V. It is a fully differential 4th-order Butterworth low-pass with a 1.00 MHz corner and 0 dB gain, made of two cascaded Active-Gm-RC biquads, the high-Q section first. In each section the op-amp runs as an open-loop integrator, so its unity-gain frequency wu is one of the filter's components (Advanced Analog Filters for Telecommunications, Section II). Two static trim words, shared by both sections, hold the corner within 5% at every corner: the 3-bit Miller word tcc sets wu and with it the corner, and the 4-bit C1 word tc1 sets the shape. A power-down pin and a clamp one-shot give a defined wake-up, so the radio can duty-cycle the filter between packets.
+mongmrc is a hard-macro channel filter for the zero-IF receiver of a short-range medical radio, on SKY130 at 1.8 V. It is a fully differential 4th-order Butterworth low-pass with a 1.00 MHz corner and 0 dB gain, made of two cascaded Active-Gm-RC biquads, the high-Q section first. In each section the op-amp runs as an open-loop integrator, so its unity-gain frequency wu is one of the filter's components (Advanced Analog Filters for Telecommunications, Section II). Two static trim words, shared by both sections, hold the corner within 5% at every corner when the part is trimmed at its supply and temperature of use: the 3-bit Miller word tcc sets wu and with it the corner, and the 4-bit C1 word tc1 sets the shape. A power-down pin and a clamp one-shot give a defined wake-up, so the radio can duty-cycle the filter between packets.
 
 ```
             tc1[3:0]  tcc[2:0]                   tc1[3:0]  tcc[2:0]
@@ -102,7 +102,7 @@ The trim procedure (tcl/trim.tcl) picks both codes from two measured figures of 
 
 It takes at most five measurements and never measures a pair twice. The func, noise, hd3, swing and cmstep benches trim the part this way, and the trimproc bench reports it at every corner (results table). The trim bench keeps the full sweep of all 128 code pairs as the reference.
 
-In the signoff run of the results table the largest corner step between adjacent Miller codes, each at its best-shaped C1 code, is 7.83% (ss_cold), so a part whose corner falls between two codes trims to within about 3.9%. The trimmed corners lie between 0.966 and 1.026 MHz, and the trim reaches below 0.950 MHz and above 1.046 MHz at every corner. make crossings gives the same at all ten crossings (steps of 7.41 to 7.79%, trimmed corners 0.974 to 1.023 MHz). The trim map (`make trim-map`, doc/trim_map.md, op-amp extracted) repeats the full sweep from -20 to 85 C at four conditions. The trimmed corner stays between 0.965 and 1.034 MHz at every temperature. A part trimmed once at 27 C and kept at its codes moves to 0.939 to 1.020 MHz over the same range, with the largest drift at tt and -20 C, so a part that must hold 5% without a retrim over the whole range needs its trim at the temperature of use.
+In the signoff run of the results table the largest corner step between adjacent Miller codes, each at its best-shaped C1 code, is 7.83% (ss_cold), so a part whose corner falls between two codes trims to within about 3.9%. The trimmed corners lie between 0.966 and 1.026 MHz, and the trim reaches below 0.950 MHz and above 1.046 MHz at every corner. make crossings gives the same at all ten crossings (steps of 7.41 to 7.79%, trimmed corners 0.974 to 1.023 MHz). The trim map (`make trim-map`, doc/trim_map.md, op-amp extracted) repeats the full sweep from -20 to 85 C at four conditions. The trimmed corner stays between 0.965 and 1.034 MHz at every temperature. A part trimmed once at 27 C and kept at its codes moves to 0.939 to 1.020 MHz over the same range, with the largest drift at tt and -20 C. The trim map holds each condition's supply fixed, and at fixed codes the corner also rises with the supply: at the nominal codes by 3.5 to 5.0% from 1.62 to 1.98 V (ff_hot at 1.212 MHz in make crossings against 1.255 MHz in the signoff run, ss_cold at 0.833 MHz in the signoff run against 0.874 MHz in make crossings, op-amp extracted in both). So the 5% holds for a part trimmed at its supply and temperature of use, and a part trimmed once and kept at its codes can leave it.
 
 ## Power-down and wake-up
 

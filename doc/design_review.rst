@@ -89,10 +89,10 @@ Later cases
      - swing: a 0.8 Vppd and a 0.08 Vppd tone at 700 kHz, trimmed, every corner. The project's own row swing_700k holds the compression to 1 dB. make linearity sweeps the frequency and the amplitude at tt.
      - Out of reach. In the third release swing_700k read 1.15 (ss_hot) to 2.63 dB (ff_cold) with stage 1 at 151 uA and gm/Id 9.5. The fourth release re-sized stage 1 for headroom (R3-3), 80 uA at gm/Id 17, and the fourth-release signoff run reads 4.23 (ss_hot) to 7.65 dB (ff_cold). The row carries its three recorded attempts as out_of_reach and stays in the pending list. make linearity at tt records the largest linear input against frequency, and the README states it beside the ports.
    * - S2
-     - The datasheet named only the temperature of use; at fixed codes the corner rises 3.5 to 5.0% from 1.62 to 1.98 V.
+     - The datasheet named only the temperature of use; at fixed codes the supply also moves the corner.
      - Trim at supply and temperature of use.
-     - Nominal codes: signoff run, make crossings.
-     - Stated in the datasheet.
+     - Nominal codes: fourth-release signoff run, make crossings.
+     - Figures in the datasheet's Trim section.
 
 Second review and second-release repairs
 ----------------------------------------

@@ -193,7 +193,7 @@ Each planted fault is a patch that the signoff run applies to a copy of the proj
 - doc/trim_table.md: the trim codes and reach per corner, written by `make trim-table` from the last whole run.
 - doc/model_code_table.md: the model's -3 dB frequency at all 128 code pairs at every corner and crossing, and at three mismatch draws at tt, with the full sweep's and the trim procedure's picks, written by `make model-table`. The same target writes the model's trim-procedure cases into tests/cases/trim_tables. make linearity stays on transistors, since the model has no slew limit.
 - doc/linearity.md and doc/crossings.md: records of the runs that CI leaves out (`make linearity`, `make crossings`), as they were run.
-- doc/trim_map.md and doc/plots/trim_map.png: the trim map, written by `make trim-map` outside CI. The trim bench sweeps all 128 code pairs from -20 to 85 C in 15 C steps and at 27 C, at four conditions (extra/trim_map.toml): ss with R and C high at 1.62 V, ff with R and C low at 1.98 V, tt at 1.80 V, and tt with R and C high at 1.80 V. Each condition gets the codes picked at each temperature, the trimmed corner, and the corner of a part trimmed at 27 C. `make trim-map MAP_TEMPS="25 27" MAP_CONDITIONS=tt_rc_typical` runs fewer points. The whole map has not been run yet, so neither file exists.
+- doc/trim_map.md and doc/plots/trim_map.png: the trim map, written by `make trim-map` outside CI. The trim bench sweeps all 128 code pairs from -20 to 85 C in 15 C steps and at 27 C, at four conditions (extra/trim_map.toml): ss with R and C high at 1.62 V, ff with R and C low at 1.98 V, tt at 1.80 V, and tt with R and C high at 1.80 V. Each condition gets the codes picked at each temperature, the trimmed corner, and the corner of a part trimmed at 27 C. `make trim-map MAP_TEMPS="25 27" MAP_CONDITIONS=tt_rc_typical` runs fewer points. The committed files come from the whole map, 36 runs with mongmrc_ota extracted and the other cells from their schematics.
 - doc/mongmrc_ota_sheet.png and doc/mongmrc_ota_layout.png: the op-amp sheet and its layout, drawn by `make schematic-png` and `make layout-png`.
 
-`make crossings` runs every corner bench at ten more crossings (extra/mongmrc_extra.toml): fast and hot at 1.62 V, slow and cold at 1.98 V, slow and cold at 1.62 V with R and C low (the shortest one-shot interval), fast and hot at 1.98 V with R and C high, slow and fast transistors with typical passives, and typical transistors at 1.80 V with R and C both high or both low, at -20 C and at 85 C. The four typical crossings have not been run yet, so doc/crossings.md covers the first six.
+`make crossings` runs every corner bench at ten more crossings (extra/mongmrc_extra.toml): fast and hot at 1.62 V, slow and cold at 1.98 V, slow and cold at 1.62 V with R and C low (the shortest one-shot interval), fast and hot at 1.98 V with R and C high, slow and fast transistors with typical passives, and typical transistors at 1.80 V with R and C both high or both low, at -20 C and at 85 C. doc/crossings.md records all ten, with mongmrc_ota extracted and the other cells from their schematics.

@@ -102,7 +102,7 @@ The trim procedure (tcl/trim.tcl) picks both codes from two measured figures of 
 
 It takes at most five measurements and never measures a pair twice. The func, noise, hd3, swing and cmstep benches trim the part this way, and the trimproc bench reports it at every corner (results table). The trim bench keeps the full sweep of all 128 code pairs as the reference.
 
-In the signoff run of the results table the largest corner step between adjacent Miller codes, each at its best-shaped C1 code, is 7.83% (ss_cold), so a part whose corner falls between two codes trims to within about 3.9%. The trimmed corners lie between 0.966 and 1.026 MHz, and the trim reaches below 0.950 MHz and above 1.046 MHz at every corner. make crossings gives the same at all ten crossings (steps of 7.41 to 7.79%, trimmed corners 0.974 to 1.023 MHz). The trim map (`make trim-map`, doc/trim_map.md, op-amp extracted) repeats the full sweep from -20 to 85 C at four conditions. The trimmed corner stays between 0.965 and 1.034 MHz at every temperature. A part trimmed once at 27 C and kept at its codes moves to 0.939 to 1.020 MHz over the same range, with the largest drift at tt and -20 C. The trim map holds each condition's supply fixed, and at fixed codes the corner also rises with the supply: at the nominal codes by 3.5 to 5.0% from 1.62 to 1.98 V (ff_hot at 1.212 MHz in make crossings against 1.255 MHz in the signoff run, ss_cold at 0.833 MHz in the signoff run against 0.874 MHz in make crossings, op-amp extracted in both). So the 5% holds for a part trimmed at its supply and temperature of use, and a part trimmed once and kept at its codes can leave it.
+In the signoff run of the results table the largest corner step between adjacent Miller codes, each at its best-shaped C1 code, is 7.83% (ss_cold), so a part whose corner falls between two codes trims to within about 3.9%. The trimmed corners lie between 0.966 and 1.026 MHz, and the trim reaches below 0.950 MHz and above 1.046 MHz at every corner. make crossings gives the same at all ten crossings (steps of 7.41 to 7.79%, trimmed corners 0.974 to 1.023 MHz). The trim map (`make trim-map`, doc/trim_map.md, op-amp extracted) repeats the full sweep from -20 to 85 C at four conditions. The trimmed corner stays between 0.965 and 1.034 MHz at every temperature. A part trimmed once at 27 C and kept at its codes moves to 0.939 to 1.020 MHz over the same range, with the largest drift at tt and -20 C. The trim map holds each condition's supply fixed, and at fixed codes the corner also rises with the supply: at the nominal codes by 3.5 to 5.0% from 1.62 to 1.98 V, op-amp extracted (ff, R and C low, 85 C: 1.212 MHz at ff_hot_1v62 in make crossings, 1.255 MHz at ff_hot in the signoff run; ss, R and C high, -20 C: 0.833 MHz at ss_cold in the signoff run, 0.874 MHz at ss_cold_1v98 in make crossings). So the 5% holds for a part trimmed at its supply and temperature of use, and a part trimmed once and kept at its codes can leave it.
 
 ## Power-down and wake-up
 
